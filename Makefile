@@ -1,0 +1,42 @@
+CONFIG := signoff/colbond.toml
+CORNER ?= tt
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup test signoff check typical tia-block post-amp-block wire-plot clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: setup
+	python -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+typical: setup
+	for bench in ac noise pulse tia_loop dc_loop startup; do \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+tia-block: setup
+	signoff sim $(CONFIG) tia_block --corner $(CORNER)
+
+post-amp-block: setup
+	signoff sim $(CONFIG) post_amp_block --corner $(CORNER)
+
+wire-plot: setup
+	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
+	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, schematic (make wire-plot)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+Colbond channel input-referred noise
+.include photodiode.sp
+.include fixture.sp
+.include ../cells/colbond_rx.sp
+.param lbw=0.8n
+
+xdut in outp outn iref vdd 0 colbond_rx
+xpd pd in 0 photodiode
+vdd vdd 0 {vdd}
+ipd 0 pd dc 0 ac 1
+
+.control
+noise v(outp, outn) ipd dec 50 10meg 6g
+setplot noise2
+let in_rms_ua = inoise_total * 1e6
+print in_rms_ua
+.endc
+.end

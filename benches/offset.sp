@@ -1,0 +1,33 @@
+Colbond offset after the loop settles
+.include photodiode.sp
+.include fixture.sp
+.include ../cells/colbond_rx.sp
+.param lbw=0.8n
+
+xdut in outp outn iref vdd 0 colbond_rx
+xpd pd in 0 photodiode
+ipd 0 pd dc 0
+* The run starts from a supply ramp, because the operating point of some
+* mismatch samples does not converge with the HBT self-heating.
+vdd vdd 0 pwl(0 0 1u {vdd})
+
+.save v(outp) v(outn) v(xdut.xch.xloop.vint) v(xdut.xch.xloop.fp) v(xdut.xch.xloop.fn)
+.save @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids] @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 3u 0 5n
+let vdiff = v(outp) - v(outn)
+let vint = v(xdut.xch.xloop.vint)
+let vgm = v(xdut.xch.xloop.fp) - v(xdut.xch.xloop.fn)
+wrdata offset.txt vdiff vint vgm
+let ia = @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids]
+let ib = @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
+let last = length(ia) - 1
+let ia_ua = ia[last]*1e6
+let it_ua = (ia[last] + ib[last])*1e6
+echo "ia_ua = $&ia_ua"
+echo "it_ua = $&it_ua"
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS
+
+* SENSE FILTERS
+xrfp SENSEP fp VSS rppd w=1u l=19u   ; 5 kohm; with 0.15 pF and the input gates near 60 MHz
+xrfn SENSEN fn VSS rppd w=1u l=19u
+xcfp fp VSS cap_cmim w=10u l=10u
+xcfn fn VSS cap_cmim w=10u l=10u
+
+* TRANSCONDUCTOR AND INTEGRATOR
+* The cascodes hold both input drains at the same voltage, because the
+* mismatch of those drains left up to 1 mV of systematic offset.
+xmgt gm_tail VBN VSS VSS sg13_hv_nmos w=3u l=1u   ; 30 uA
+xmin1 gm_d1 fp gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2   ; 200 um2 each, 1 mV sigma with the load
+xmin2 gm_d2 fn gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2
+xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
+xmcas2 vint vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
+xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=30u l=3.4u ng=2
+xmld2 vint gm_mirror VDD VDD sg13_hv_pmos w=30u l=3.4u ng=2
+xcint vint VSS cap_cmim w=57.7u l=57.7u   ; 5 pF, loop crossover near 5 MHz
+
+* STEERED CORRECTION PAIR
+* I_T near 105 uA steered between IN and DIN. At 105 C IN sits at 0.75 V,
+* so the pair, its 500 ohm degeneration and the tail must fit in that.
+xrg vint vctl VSS rppd w=1u l=3u   ; the dc_loop bench opens it for its probe
+xmc1 IN vctl s1 VSS sg13_hv_nmos w=14u l=1u ng=2   ; 7 fF on IN
+xmc2 DIN vrefc s2 VSS sg13_hv_nmos w=14u l=1u ng=2
+xrs1 s1 tail VSS rppd w=2u l=3.6u
+xrs2 s2 tail VSS rppd w=2u l=3.6u
+xmct tail VBN VSS VSS sg13_hv_nmos w=12u l=1u ng=2
+
+* FIXED SINK ON IN
+xmf IN VBN sf VSS sg13_hv_nmos w=3u l=1u   ; 23 uA
+xrf sf VSS VSS rppd w=1u l=7.4u
+xmfd DIN VSS VSS VSS sg13_hv_nmos w=3u l=1u   ; off; gives DIN the drain capacitance of xmf
+
+* PAIR AND CASCODE REFERENCE
+* xmr at half the width and current of a pair device at mid range, with twice
+* its degeneration, puts vrefc where the tail sits near 0.3 V.
+xrtop VDD vcasc VSS rppd w=1u l=165u
+xrmid vcasc vrefc VSS rppd w=1u l=30u
+xmr vrefc vrefc ref_s VSS sg13_hv_nmos w=7u l=1u
+xrr ref_s ref_tail VSS rppd w=1u l=3.6u
+xrb ref_tail VSS VSS rppd w=1u l=66u
+xcref vrefc VSS cap_cmim w=26u l=26u
+xccasc vcasc VSS cap_cmim w=15u l=15u
+.ends dc_loop

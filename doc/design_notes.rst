@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause and
+the fix that was kept. Figures are from ngspice runs at the typical corner
+unless a corner is named.
+
+TIA core
+--------
+
+TIA loop margin of 40 degrees at the last unity crossing
+   The first core had a 1 mA HV NMOS sink (w=100u, l=1u) under the
+   follower Q2, Q2 as two Nx=2 devices and a Nx=4 cascode. With an ideal
+   post amplifier the main loop crossed unity at 4.7 GHz (86 degrees), rose
+   again above unity from 17 GHz and fell through it at 26.6 GHz with only
+   40 degrees (``tia_loop`` deck, 0.8 nH). The sink's drain capacitance sat
+   on the follower output and the follower and cascode junctions on TOUT,
+   so the core poles were near 37 GHz. The sink became an 850 ohm rppd
+   resistor, Q2 two Nx=1 devices and the cascode Nx=3. The core pole moved
+   to 46 GHz and the last crossing to 57 degrees; the dummy loop went from
+   59 to 74 degrees.
+
+Bias and VTIA regulator
+-----------------------
+
+Regulator probe read the wrong loop
+   A probe at the error amplifier input read a loop gain of 0.14 at 180
+   degrees. The regulator senses VTIA through two paths (the reference drop
+   ``vset`` and the replica collector ``r_out``), and that break opened only
+   one. The break moved to the pass gate, between ``eaout`` and ``pgate``
+   (resistor ``xrbreak``), where every path passes.
+
+Pass device dropout of 0.24 V at ss_hot
+   With w=800u the pass device needed 0.24 V at 6.4 mA, because the error
+   amplifier cannot pull the gate below about 0.9 V. It is now w=1000u
+   (0.195 V at 6.6 mA at ss_hot).
+
+VBN 15 mV high at the fast corners
+   Channel-length modulation in l=1u mirrors moved VBN away from its
+   definition. The IREF mirrors are l=2u.
+
+PTAT core device near 1.8 V with a high-impedance base
+   At 2.625 V the 1:8 core's large device would sit near 1.8 V Vce with its
+   base driven from above 1 kohm. HV NMOS cascodes now hold both core
+   devices near Vce = Vbe.
+
+Channel stays off without its start-up paths
+   With both start-up paths removed, VTIA stays between 0.03 and 0.34 V after
+   the supply ramp. The PTAT start-up injects 10 uA from the IREF mirror
+   until the core runs, and a pull-down on the pass gate acts while VTIA is
+   below an NMOS threshold. Either alone starts the channel; both are kept.
+
+VCAS left Q1 at Vce = Vbe - 0.13 V
+   Two diodes at 56 uA per emitter sit lower than Q1 plus the cascode at
+   their densities. A 560 ohm rppd under the diode stack adds back 31 mV.
+
+Offset loop
+-----------
+
+Loop crossover at 14 kHz
+   A transconductor of about 0.5 uS (a 40 nA tail) gave a 14 kHz crossover
+   with 5 pF. The loop needs about 0.2 mS, so the tail is 30 uA and the pair
+   runs in moderate inversion.
+
+Systematic offset up to 1.1 mV
+   The input-pair drains sat 0.2 to 0.3 V apart. NMOS cascodes now hold them
+   equal; with a bias of their own (``vcasc``), because sharing ``vrefc``
+   left the pair in triode and the crossover at 3.3 MHz.
+
+Correction range short at the hot corners
+   At 105 C IN sits at 0.75 V, and the steered pair, its degeneration and
+   the tail did not fit below it: -41 mV remained at -60 uA of imbalance. The
+   pair was widened, the degeneration set to 500 ohm and ``vrefc`` taken from
+   a replica stack. Cutting the pair to w=14u (to keep IN below 10 fF of
+   added capacitance) reopened a -12 mV miss at ss_hot, which a larger
+   reference tail resistor closed.
+
+Offset spread of 1.4 mV sigma
+   With 100 um2 input devices, 16 mismatch samples gave 1.4 mV sigma and
+   3.6 mV worst. The input devices are 200 um2 (1.0 mV sigma). A larger
+   PMOS load as well cut the loop margin to 62 degrees at ff_cold, so the
+   load stayed at 100 um2.
+
+Replica pedestal off by 16%
+   A w=1u replica pedestal sink tracked the correction pedestal only within
+   16% over the corners (narrow-width effect). It is w=2.2u, l=2u (5%).

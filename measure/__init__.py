@@ -1,0 +1,4 @@
+from measure.errors import MeasureError
+from measure import loop, netlist, post, response, step, stress, wrdata
+
+__all__ = ["MeasureError", "loop", "netlist", "post", "response", "step", "stress", "wrdata"]

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A result file or waveform that cannot give a trustworthy figure."""

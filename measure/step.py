@@ -1,0 +1,68 @@
+import numpy as np
+
+from measure.errors import MeasureError
+
+
+def window_mean(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1], trapezoidal, with the edges interpolated."""
+    t, y = _waveform(t, y)
+    _check_window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    if np.count_nonzero((t >= t0) & (t <= t1)) < 2:
+        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s holds fewer than two samples")
+    times = np.r_[t0, t[inside], t1]
+    values = np.r_[np.interp(t0, t, y), y[inside], np.interp(t1, t, y)]
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t1 - t0))
+
+
+def overshoot_pct(t, y, base, settled, t0, t1):
+    """Largest excursion beyond settled in the direction of the step, in % of settled - base, over [t0, t1]."""
+    t, y = _waveform(t, y)
+    _check_window(t, t0, t1)
+    swing = settled - base
+    if swing == 0:
+        raise MeasureError("the step has no height, so overshoot is undefined")
+    window = (t >= t0) & (t <= t1)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s holds fewer than two samples")
+    beyond = np.max(np.sign(swing) * (y[window] - settled))
+    return float(max(beyond, 0.0) / abs(swing) * 100)
+
+
+def settling_time(t, y, final, tolerance, t_start):
+    """Time from t_start after which y stays within final +- tolerance."""
+    t, y = _waveform(t, y)
+    if not tolerance > 0:
+        raise MeasureError("the settling tolerance must be positive")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"the start {t_start:.4g} s lies outside the run")
+    outside = np.nonzero((t >= t_start) & (np.abs(y - final) > tolerance))[0]
+    if not outside.size:
+        return 0.0
+    k = outside[-1]
+    if k == len(t) - 1:
+        raise MeasureError(f"the waveform is not within {tolerance:.4g} of {final:.4g} at the end of the run")
+    edge = final + np.sign(y[k] - final) * tolerance
+    share = (edge - y[k]) / (y[k + 1] - y[k])
+    return float(t[k] + share * (t[k + 1] - t[k]) - t_start)
+
+
+def _waveform(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.shape != t.shape or t.size < 2:
+        raise MeasureError("a waveform needs matching 1-D time and value arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("the time points must increase")
+    return t, y
+
+
+def _check_window(t, t0, t1):
+    if not t0 < t1:
+        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s is empty")
+    # ngspice's last time point can differ from tstop in the last printed digit
+    slack = 1e-9 * (t[-1] - t[0])
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s is not inside the run {t[0]:.4g} to {t[-1]:.4g} s")

@@ -1,0 +1,55 @@
+import numpy as np
+
+from measure.errors import MeasureError
+
+GROUND = ("0", "gnd")
+
+
+def node_voltage(voltages, node):
+    """The waveform of a node from {name: array}, as name or v(name); ground reads 0."""
+    if node in GROUND:
+        return 0.0
+    for name in (node, f"v({node})"):
+        if name in voltages:
+            return np.asarray(voltages[name], dtype=float)
+    raise MeasureError(f"no voltage for node {node}")
+
+
+def vce_peaks(npns, voltages):
+    """{path: highest collector-emitter voltage over the run} for every npn."""
+    return {npn.path: float(np.max(node_voltage(voltages, npn.collector) - node_voltage(voltages, npn.emitter)))
+            for npn in npns}
+
+
+def vce_stress(npns, voltages, low_impedance=()):
+    """((Vce, path) of the worst npn, (Vce, path) of the worst npn whose base is not in low_impedance)."""
+    peaks = vce_peaks(npns, voltages)
+    if not peaks:
+        raise MeasureError("there is no npn13G2 to judge")
+    unknown = sorted(set(low_impedance) - set(peaks))
+    if unknown:
+        raise MeasureError(f"the low-impedance list names {', '.join(unknown)}, which the listing does not hold")
+    high = {path: value for path, value in peaks.items() if path not in set(low_impedance)}
+    if not high:
+        raise MeasureError("every npn13G2 is on the low-impedance list, so none is left to judge at the high-impedance limit")
+    return _worst(peaks, max), _worst(high, max)
+
+
+def vds_min(devices, voltages, names=None):
+    """(Vds, path) of the HV NMOS with the lowest drain-source voltage over the run, among names if given."""
+    nmos = {device.path: device for device in devices if device.kind == "nmos"}
+    if names is not None:
+        unknown = sorted(set(names) - set(nmos))
+        if unknown:
+            raise MeasureError(f"no HV NMOS {', '.join(unknown)} in the listing")
+        nmos = {path: nmos[path] for path in names}
+    if not nmos:
+        raise MeasureError("there is no HV NMOS to judge")
+    lows = {path: float(np.min(node_voltage(voltages, device.drain) - node_voltage(voltages, device.source)))
+            for path, device in nmos.items()}
+    return _worst(lows, min)
+
+
+def _worst(values, pick):
+    path = pick(values, key=values.get)
+    return values[path], path

@@ -1,0 +1,29 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).absolute().parents[1]
+SPEC = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+results_table = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results_table)
+
+POINTS = [("tt lbw=0.72n", 68.2, "schematic"), ("ss_cold lbw=0.8n", 66.4, "schematic"), ("ff_hot lbw=0.88n", 69.9, "schematic")]
+
+
+@pytest.mark.parametrize("points", [POINTS, POINTS[::-1]])
+def test_worst_follows_the_limit(points):
+    assert results_table.worst({"min": 66}, points)[0] == "ss_cold lbw=0.8n"
+    assert results_table.worst({"max": 80}, points)[0] == "ff_hot lbw=0.88n"
+    assert results_table.worst({"min": 66, "max": 69}, points)[0] == "ff_hot lbw=0.88n"
+
+
+def test_limit_text():
+    assert results_table.limit_text({"min": 99.8}) == "at least 99.8"
+    assert results_table.limit_text({"min": -0.5, "max": 0.5}) == "at least -0.5 and at most 0.5"
+    assert results_table.limit_text({}) == "shown only"
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results_table.main(tmp_path, "none")
