@@ -12,6 +12,8 @@ vdd vdd 0 {vdd}
 * PROBE AT THE INTEGRATOR OUTPUT
 * The loop is broken between vint and the correction gate vctl. The gate
 * resistor xrg is opened by alter below and these sources take its place.
+* Its multiplier m=1e-6 leaves near 1 Gohm; a long l instead upset the
+* operating point at ss_cold.
 vinj xdut.xch.xloop.vint xl dc 0 ac 0
 vsense xl xdut.xch.xloop.vctl dc 0
 iinj 0 xl dc 0 ac 0
@@ -19,7 +21,7 @@ iinj 0 xl dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-alter @n.xdut.xch.xloop.xrg.nr1[l]=1
+alter @n.xdut.xch.xloop.xrg.nr1[m]=1e-6
 
 alter vinj acmag=1
 ac dec 40 1k 1g

@@ -9,7 +9,7 @@ xpd pd in 0 photodiode
 ipd 0 pd dc 0
 * The run starts from a supply ramp, because the operating point of some
 * mismatch samples does not converge with the HBT self-heating.
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 2u {vdd})
 
 .save v(outp) v(outn) v(xdut.xch.xloop.vint) v(xdut.xch.xloop.fp) v(xdut.xch.xloop.fn)
 .save @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids] @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
@@ -17,7 +17,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 3u 0 5n
+tran 1n 4u 0 5n
 let vdiff = v(outp) - v(outn)
 let vint = v(xdut.xch.xloop.vint)
 let vgm = v(xdut.xch.xloop.fp) - v(xdut.xch.xloop.fn)

@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 
 * PROBE AT THE PASS GATE
 * The loop is broken between the error amplifier output eaout and the pass
-* gate pgate. The resistor xrbreak is opened by alter below and these sources
-* take its place.
+* gate pgate. The resistor xrbreak is opened by alter below (m=1e-6, near
+* 0.1 Gohm) and these sources take its place.
 vinj xdut.xch.xbias.eaout xg dc 0 ac 0
 vsense xg xdut.xch.xbias.pgate dc 0
 iinj 0 xg dc 0 ac 0
@@ -20,7 +20,7 @@ iinj 0 xg dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-alter @n.xdut.xch.xbias.xrbreak.nr1[l]=1
+alter @n.xdut.xch.xbias.xrbreak.nr1[m]=1e-6
 
 alter vinj acmag=1
 ac dec 40 1k 10g

@@ -20,6 +20,30 @@ TIA loop margin of 40 degrees at the last unity crossing
    to 46 GHz and the last crossing to 57 degrees; the dummy loop went from
    59 to 74 degrees.
 
+Post amplifier
+--------------
+
+50 uA pulse expanded by 1.8 dB
+   In the channel, the 50 uA pulse came out at 216.7 mV while the 5 uA pulse
+   gave 17.6 mV, a gain 1.8 dB above the small-signal one (``pulse`` deck,
+   typical corner). The active-feedback pairs ran at 0.10 to 0.30 mA, so a
+   50 mV stage output steered most of their tail current: the feedback
+   weakened and the gain rose, the expansion that design review finding R4
+   warned of. Each feedback tail current and its degeneration were tripled,
+   which keeps the feedback transconductance and triples its linear range.
+   The ratio is now 0.22 dB and the bandwidth moved from 10.9 to 10.3 GHz.
+
+Offset loop operating point
+---------------------------
+
+Operating point fails for six of sixteen mismatch samples
+   The offset deck began from an operating point. With the real post
+   amplifier, six samples at the typical corner stopped in gmin stepping,
+   with the HBT self-heating network receiving NaN, and the transient
+   fallback failed as well. The deck now starts from a 1 us supply ramp,
+   where the zero operating point is trivial, and reads the offset over the
+   last 0.3 us of a 3 us run. All sixteen samples run, the worst at 1.29 mV.
+
 Bias and VTIA regulator
 -----------------------
 

@@ -31,13 +31,17 @@ def runs(folder):
 
 def main(folder, out, title):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    top = -np.inf
     for henry, path in runs(folder):
         f, vectors = wrdata.read(path, ["zt"], scale="frequency")
         zt = vectors["zt"]
         bandwidth = response.bandwidth(f, zt, 100e6) / 1e9
         label = "no wire" if henry < 10e-12 else f"L_BW {henry * 1e9:.2f} nH"
-        axes.semilogx(f / 1e9, 20 * np.log10(np.abs(zt)), label=f"{label}, {bandwidth:.1f} GHz")
+        level = 20 * np.log10(np.abs(zt))
+        top = max(top, level.max())
+        axes.semilogx(f / 1e9, level, label=f"{label}, {bandwidth:.1f} GHz")
     axes.set_xlim(0.1, 30)
+    axes.set_ylim(top - 24, top + 3)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("transimpedance (dBohm)")
     axes.set_title(title, fontsize=9)
