@@ -1,9 +1,10 @@
 CONFIG := signoff/colbond.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check typical tia-block post-amp-block wire-plot clean
+.PHONY: setup test signoff check typical results tia-block post-amp-block wire-plot clean
 
 setup: $(VENV)/.done
 
@@ -17,7 +18,7 @@ test: setup
 	python -m pytest -q tests
 
 signoff: setup
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
@@ -27,6 +28,10 @@ typical: setup
 	for bench in ac noise pulse tia_loop dc_loop startup; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+results: signoff
+	python doc/results_table.py README.md "schematic, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+		signoff/colbond.toml:build/signoff/colbond/spec signoff/crossings.toml:build/signoff/crossings/spec
 
 tia-block: setup
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases
 through it. A second review of the plan added three cases (S1 to S3). The
 table keeps each case that held, with the fix adopted and the bench or row
-that covers it. Rows named here are those of the sign-off configuration
-``signoff/colbond.toml``; "design bench" means a make target with no row.
+that covers it. Rows named here are those of the sign-off configurations
+in ``signoff/``; "design bench" means a make target with no row.
 
 .. list-table::
    :header-rows: 1
@@ -96,15 +96,18 @@ that covers it. Rows named here are those of the sign-off configuration
        2.375 V) lose 1.7 dB of R_F and land near 64.8 dBohm, a crossing
        that no locked corner takes.
      - high
-     - Post amplifier and buffer sized for 16 dB at typical, 1.5 dB above
+     - Post amplifier and buffer sized near 16 dB at typical, 1.5 dB above
        the plan, with gain set by resistor ratios.
-     - run recorded in the design notes; not yet a row (see the pending
-       list).
+     - configuration ``signoff/crossings.toml``: rows zt_cross,
+       function_cross, bw_cross, peaking_cross and overshoot_cross at this
+       crossing and at fast HBTs with high-sheet resistors, 105 C and
+       2.375 V.
    * - S3
      - The VTIA regulator and the active-feedback stages are loops with no
        margin figure; their ringing cancels in OUTP - OUTN.
      - medium
      - Loop-gain benches for the regulator with its replica and real load,
        and for each active-feedback stage.
-     - ``vtia_loop`` and ``post_amp_loop`` benches with project rows
-       vtia_pm and post_amp_pm.
+     - ``vtia_loop`` bench with the project row vtia_pm at every corner.
+       The active-feedback stages have no loop-gain bench yet; the pending
+       list carries them.

@@ -26,4 +26,10 @@ def test_limit_text():
 
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        results_table.main(tmp_path, "none")
+        results_table.table(ROOT / "signoff" / "colbond.toml", tmp_path)
+
+
+def test_readme_without_markers_fails(tmp_path):
+    (tmp_path / "README.md").write_text("# title\n")
+    with pytest.raises(SystemExit):
+        results_table.main(tmp_path / "README.md", "none")
