@@ -1,21 +1,16 @@
 import numpy as np
 import skrf
 
-from measure.errors import MeasureError
+from measure.errors import MeasureError, paired
 
 DROP_DB = 3.0
 
 
 def network(f, h):
     """The response h(f) as a one-port skrf.Network, after checking the sweep."""
-    f = np.asarray(f, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if f.ndim != 1 or h.shape != f.shape or f.size < 2:
-        raise MeasureError("a response needs matching 1-D frequency and value arrays of two points or more")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
-        raise MeasureError("the response holds a value that is not finite")
-    if f[0] <= 0 or np.any(np.diff(f) <= 0):
-        raise MeasureError("the frequencies must be positive and increasing")
+    f, h = paired(f, h, "response", complex)
+    if f[0] <= 0:
+        raise MeasureError("the frequencies must be positive")
     if np.any(h == 0):
         raise MeasureError("the response is exactly zero at some frequency, so its level in dB is undefined")
     return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=h)

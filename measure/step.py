@@ -1,11 +1,11 @@
 import numpy as np
 
-from measure.errors import MeasureError
+from measure.errors import MeasureError, paired
 
 
 def window_mean(t, y, t0, t1):
     """Time-weighted mean of y over [t0, t1], trapezoidal, with the edges interpolated."""
-    t, y = _waveform(t, y)
+    t, y = paired(t, y, "waveform")
     _check_window(t, t0, t1)
     inside = (t > t0) & (t < t1)
     if np.count_nonzero((t >= t0) & (t <= t1)) < 2:
@@ -17,7 +17,7 @@ def window_mean(t, y, t0, t1):
 
 def overshoot_pct(t, y, base, settled, t0, t1):
     """Largest excursion beyond settled in the direction of the step, in % of settled - base, over [t0, t1]."""
-    t, y = _waveform(t, y)
+    t, y = paired(t, y, "waveform")
     _check_window(t, t0, t1)
     swing = settled - base
     if swing == 0:
@@ -31,7 +31,7 @@ def overshoot_pct(t, y, base, settled, t0, t1):
 
 def settling_time(t, y, final, tolerance, t_start):
     """Time from t_start after which y stays within final +- tolerance."""
-    t, y = _waveform(t, y)
+    t, y = paired(t, y, "waveform")
     if not tolerance > 0:
         raise MeasureError("the settling tolerance must be positive")
     if not t[0] <= t_start < t[-1]:
@@ -45,18 +45,6 @@ def settling_time(t, y, final, tolerance, t_start):
     edge = final + np.sign(y[k] - final) * tolerance
     share = (edge - y[k]) / (y[k + 1] - y[k])
     return float(t[k] + share * (t[k + 1] - t[k]) - t_start)
-
-
-def _waveform(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or y.shape != t.shape or t.size < 2:
-        raise MeasureError("a waveform needs matching 1-D time and value arrays of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("the time points must increase")
-    return t, y
 
 
 def _check_window(t, t0, t1):
