@@ -17,7 +17,7 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 4u 0 5n
+tran 1n 4u 0 1n
 let vdiff = v(outp) - v(outn)
 let vint = v(xdut.xch.xloop.vint)
 let vgm = v(xdut.xch.xloop.fp) - v(xdut.xch.xloop.fn)

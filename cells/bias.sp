@@ -24,7 +24,7 @@ xqb1 qc qb qe VSS npn13G2 Nx=4
 xqb2 qc qb qe VSS npn13G2 Nx=4
 xqb3 qc qb qe VSS npn13G2 Nx=4
 xqb4 qc qb qe VSS npn13G2 Nx=4
-xrptat qe VSS VSS rppd w=1u l=7.55u   ; 2.0 kohm, 28 uA; sets Q1 to 0.28 mA per emitter at tt
+xrptat qe VSS VSS rppd w=1u l=7.55u   ; 2.0 kohm, 28 uA; sets Q1 to 0.32 mA per emitter at tt
 
 * PTAT START-UP
 * While the core's copy into running is below the 12 uA of xmnkick, the
@@ -48,12 +48,12 @@ xcvcas VCAS VSS cap_cmim w=30u l=30u   ; 1.35 pF
 * A sixth of one TIA core at its current densities: Q1 Nx=1 for 2 x Nx=3,
 * Rc and R_F six times larger, pedestal a sixth of 64 uA. Q2 keeps 0.5 mA per
 * emitter on twice the 850 ohm follower resistor, because its Vbe is part of
-* VTIA. Q1c at 0.28 mA per emitter (main 0.55) only moves r_c1.
+* VTIA. Q1c at 0.32 mA per emitter (main 0.63) only moves r_c1.
 xq1r r_c1 r_in VSS VSS npn13G2 Nx=1
 xq1cr r_out VCAS r_c1 VSS npn13G2 Nx=1
-xrcr1 VTIA r_rc1 VSS rppd w=1u l=1u   ; each w=1u l=1u is two w=2u l=1u, so 3 make 6 Rc
-xrcr2 r_rc1 r_rc2 VSS rppd w=1u l=1u
-xrcr3 r_rc2 r_out VSS rppd w=1u l=1u
+xrcr1 VTIA r_rc1 VSS rppd w=1u l=0.85u   ; each w=1u l=0.85u is two Rc, so 3 make 6 Rc
+xrcr2 r_rc1 r_rc2 VSS rppd w=1u l=0.85u
+xrcr3 r_rc2 r_out VSS rppd w=1u l=0.85u
 xq2r VTIA r_out r_e2 VSS npn13G2 Nx=1
 xr2r1 r_e2 r_r2 VSS rppd w=1u l=3u
 xr2r2 r_r2 VSS VSS rppd w=1u l=3u
@@ -63,8 +63,8 @@ xrfr3 r_rf2 r_in VSS rppd w=1u l=4u
 xmpedr r_in VBN VSS VSS sg13_hv_nmos w=2.2u l=2u   ; 11 uA; tracks the dc_loop tail within 5% over the corners
 
 * REFERENCE DROP
-* vset sits I_ptat times 10 replica Rc below VTIA, so the loop holds the
-* replica collector current at 10 I_ptat.
+* vset sits I_ptat times xrm1..3 (11.4 replica Rc) below VTIA, so the loop
+* holds the replica collector current at 11.4 I_ptat.
 xmpsense nsense pptat VDD VDD sg13_hv_pmos w=20u l=1u ng=2
 xmnsd nsense nsense VSS VSS sg13_hv_nmos w=10u l=2u
 xmnss vset nsense VSS VSS sg13_hv_nmos w=10u l=2u

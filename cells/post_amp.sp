@@ -24,8 +24,10 @@ xqe1p VDD n1p d1p VSS npn13G2 Nx=3
 xqe1n VDD n1n d1n VSS npn13G2 Nx=3
 xrd1p d1p VSS VSS rppd w=1u l=20.19u
 xrd1n d1n VSS VSS rppd w=1u l=20.19u
-xqf1p n1p d1p g1p VSS npn13G2 Nx=1
-xqf1n n1n d1n g1n VSS npn13G2 Nx=1
+xbk1p d1p f1p VSS rsil w=2u l=0.5u   ; 6 ohm; the post_amp_loop bench opens these for its probes
+xbk1n d1n f1n VSS rsil w=2u l=0.5u
+xqf1p n1p f1p g1p VSS npn13G2 Nx=1
+xqf1n n1n f1n g1n VSS npn13G2 Nx=1
 xrf1p g1p u1 VSS rppd w=1.25u l=3.81u
 xrf1n g1n u1 VSS rppd w=1.25u l=3.81u
 xmf1 u1 VBN VSS VSS sg13_hv_nmos w=45u l=1u ng=9   ; 0.45 mA
@@ -47,8 +49,10 @@ xqe2p VDD n2p d2p VSS npn13G2 Nx=3
 xqe2n VDD n2n d2n VSS npn13G2 Nx=3
 xrd2p d2p VSS VSS rppd w=1u l=11.73u
 xrd2n d2n VSS VSS rppd w=1u l=11.73u
-xqf2p n2p d2p g2p VSS npn13G2 Nx=1
-xqf2n n2n d2n g2n VSS npn13G2 Nx=1
+xbk2p d2p f2p VSS rsil w=2u l=0.5u
+xbk2n d2n f2n VSS rsil w=2u l=0.5u
+xqf2p n2p f2p g2p VSS npn13G2 Nx=1
+xqf2n n2n f2n g2n VSS npn13G2 Nx=1
 xrf2p g2p u2 VSS rppd w=9.25u l=3.15u
 xrf2n g2n u2 VSS rppd w=9.25u l=3.15u
 xmf2 u2 VBN VSS VSS sg13_hv_nmos w=30u l=1u ng=6   ; 0.30 mA
@@ -71,8 +75,10 @@ xrl3n s3n OUTN VSS rppd w=4u l=2.11u
 * gives the delay instead.
 xrb3p OUTP b3p VSS rppd w=1u l=11.35u
 xrb3n OUTN b3n VSS rppd w=1u l=11.35u
-xqf3p OUTP b3p g3p VSS npn13G2 Nx=1
-xqf3n OUTN b3n g3n VSS npn13G2 Nx=1
+xbk3p b3p f3p VSS rsil w=2u l=0.5u
+xbk3n b3n f3n VSS rsil w=2u l=0.5u
+xqf3p OUTP f3p g3p VSS npn13G2 Nx=1
+xqf3n OUTN f3n g3n VSS npn13G2 Nx=1
 xrf3p g3p u3 VSS rppd w=1.25u l=3.30u
 xrf3n g3n u3 VSS rppd w=1.25u l=3.30u
 xmf3 u3 VBN VSS VSS sg13_hv_nmos w=90u l=1u ng=18   ; 0.90 mA

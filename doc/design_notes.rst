@@ -20,6 +20,18 @@ TIA loop margin of 40 degrees at the last unity crossing
    to 46 GHz and the last crossing to 57 degrees; the dummy loop went from
    59 to 74 degrees.
 
+Overshoot of 10.1% at ff_cold with 0.88 nH
+   With 20 ohm rppd base resistors added to the post amplifier's feedback
+   pairs (the break points of its loop bench), the ``pulse`` deck gave
+   10.1% at ff_cold with 0.88 nH, against 8.9% without them. The TIA output
+   alone overshot 11.7% there: R_IN falls to 53 ohm at ff_cold, where R_F
+   is 18% below typical and A 10% above. The break resistors became 6 ohm
+   rsil, and Rc went from 165 to 145 ohm in both cores and in the replica.
+   The regulator's reference drop was kept, so Q1 now runs at 0.32 mA per
+   emitter (0.28 before) and A stays near 7.4. The TIA output overshoots
+   9.8% and the channel 7.4%; the price is bandwidth at ss_hot with
+   0.72 nH, 6.57 GHz against 6.90 GHz.
+
 Post amplifier
 --------------
 
@@ -32,6 +44,15 @@ Post amplifier
    warned of. Each feedback tail current and its degeneration were tripled,
    which keeps the feedback transconductance and triples its linear range.
    The ratio is now 0.22 dB and the bandwidth moved from 10.9 to 10.3 GHz.
+
+Active-feedback loops have no unity crossing
+   The first loop-gain run of the three stages (``post_amp_loop`` deck,
+   typical corner) stopped in the post script, because no loop gain reaches
+   unity: the largest are -8.5, -3.3 and -12.4 dB. A phase margin is then
+   undefined, and the stages cannot oscillate whatever the phase. The bench
+   now reports the modulus margin, the least distance of T from -1
+   (0.95 at typical), and its row asks for 0.76, the distance of a unity
+   crossing with 45 degrees of margin.
 
 Offset loop operating point
 ---------------------------

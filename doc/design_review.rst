@@ -108,6 +108,8 @@ in ``signoff/``; "design bench" means a make target with no row.
      - medium
      - Loop-gain benches for the regulator with its replica and real load,
        and for each active-feedback stage.
-     - ``vtia_loop`` bench with the project row vtia_pm at every corner.
-       The active-feedback stages have no loop-gain bench yet; the pending
-       list carries them.
+     - ``vtia_loop`` bench with the project row vtia_pm, and
+       ``post_amp_loop`` (each stage opened at its feedback-pair base
+       resistors, in differential mode) with the row post_amp_margin, at
+       every corner. The stage loops stay below unity gain, so that row
+       holds the least distance of T from -1.

@@ -46,3 +46,11 @@ def unity_gain_frequency(f, T):
     if not crossings:
         raise MeasureError("|T| never falls through 1 inside the sweep")
     return crossings[0][0]
+
+
+def modulus_margin(f, T):
+    """(smallest |1 + T|, its frequency): the distance of the loop gain from -1, with or without a unity crossing."""
+    loop = network(f, T)
+    distance = np.abs(1 + loop.s[:, 0, 0])
+    k = int(np.argmin(distance))
+    return float(distance[k]), float(loop.f[k])

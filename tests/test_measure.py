@@ -421,6 +421,36 @@ def test_post_pulse(project):
     assert post(root, folder, "pulse.py")[0].returncode != 0
 
 
+def test_modulus_margin_known_answer():
+    # the least |1 + T| of a two-pole loop, against a brute-force search on a dense grid
+    f = np.logspace(6, 11, 5001)
+    T = 0.5 / (1 + 1j * f / 1e9) ** 2
+    margin, frequency = loop.modulus_margin(f, T)
+    dense = np.logspace(6, 11, 500001)
+    exact = np.abs(1 + 0.5 / (1 + 1j * dense / 1e9) ** 2)
+    assert margin == pytest.approx(exact.min(), abs=1e-4)
+    assert frequency == pytest.approx(dense[exact.argmin()], rel=0.01)
+    # a unity crossing with 45 degrees of phase margin lies 2 sin(22.5 deg) from -1
+    assert loop.modulus_margin([1e9, 2e9], np.array([0.1, np.exp(-1j * np.radians(135))]))[0] == pytest.approx(
+        2 * math.sin(math.radians(22.5)), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_post_local_loop_picks_the_worst(project, order):
+    root, folder = project
+    f = np.logspace(8, 11, 601)
+    loops = {"t_stage1": 0.3 / (1 + 1j * f / 3e10) ** 2, "t_stage2": 0.7 / (1 + 1j * f / 1e10) ** 3}
+    write_complex(folder / "loop.txt", f, dict(list(loops.items())[::order]))
+    done, figures = post(root, folder, "local_loop.py")
+    assert done.returncode == 0, done.stderr
+    weak, strong = (np.abs(1 + value).min() for value in loops.values())
+    assert strong < weak
+    assert figures["modulus_margin"] == pytest.approx(strong, abs=2e-3)
+    assert figures["modulus_t_stage1"] == pytest.approx(weak, abs=2e-3)
+    assert figures["gain_max_t_stage2_db"] == pytest.approx(20 * math.log10(0.7), abs=0.01)
+    assert "# modulus_margin from t_stage2" in done.stdout
+
+
 def test_post_loop(project):
     root, folder = project
     f = np.logspace(7, 11, 801)
@@ -484,7 +514,7 @@ def test_post_startup_dead_channel(project):
     assert figures["settle_us"] == 0 and figures["level_mv"] == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "offset.py", "startup.py"])
+@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "local_loop.py", "offset.py", "startup.py"])
 def test_post_missing_file(project, script):
     root, folder = project
     done, figures = post(root, folder, script)
