@@ -25,7 +25,7 @@ check: test signoff
 	@cat signoff/pending
 
 typical: setup
-	for bench in ac noise pulse tia_loop dc_loop startup; do \
+	for bench in ac noise pulse offset tia_loop dc_loop vtia_loop post_amp_loop startup; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 

@@ -1,6 +1,9 @@
+import re
+
 import numpy as np
 
 from measure.errors import MeasureError
+from measure import wrdata
 from measure.response import network
 
 START_PHASE_LIMIT_DEG = 135
@@ -54,3 +57,14 @@ def modulus_margin(f, T):
     distance = np.abs(1 + loop.s[:, 0, 0])
     k = int(np.argmin(distance))
     return float(distance[k]), float(loop.f[k])
+
+
+def read_loops(path):
+    """(f, {name: return ratio}) from a wrdata file of complex loop gains with plain names."""
+    f, loops = wrdata.read(path, scale="frequency")
+    if not loops:
+        raise MeasureError(f"{path}: no vector")
+    for name, gain in loops.items():
+        if not re.fullmatch(r"[a-z_]\w*", name) or gain.dtype.kind != "c":
+            raise MeasureError(f"{path}: {name} is not a complex return ratio with a plain name")
+    return f, loops

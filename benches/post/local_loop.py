@@ -7,18 +7,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).absolute().parents[2]))  # run by path, so the root is not on sys.path
 
-from measure import MeasureError, loop, post, wrdata  # noqa: E402
+from measure import loop, post  # noqa: E402
 
 
 def measure(folder):
-    f, loops = wrdata.read(folder / "loop.txt", scale="frequency")
-    if not loops:
-        raise MeasureError("loop.txt holds no vector")
-
+    f, loops = loop.read_loops(folder / "loop.txt")
     figures, worst = {}, []
     for name, gain in loops.items():
-        if gain.dtype.kind != "c":
-            raise MeasureError(f"loop.txt: {name} is not a complex return ratio")
         margin, frequency = loop.modulus_margin(f, gain)
         figures[f"modulus_{name}"] = margin
         figures[f"gain_max_{name}_db"] = float(20 * np.log10(np.max(np.abs(gain))))

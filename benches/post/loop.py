@@ -1,22 +1,16 @@
 # Every vector in loop.txt is a complex return ratio (t, or t_main and t_dummy); the first one gives ugf_mhz.
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).absolute().parents[2]))  # run by path, so the root is not on sys.path
 
-from measure import MeasureError, loop, post, wrdata  # noqa: E402
+from measure import loop, post  # noqa: E402
 
 
 def measure(folder):
-    f, loops = wrdata.read(folder / "loop.txt", scale="frequency")
-    if not loops:
-        raise MeasureError("loop.txt holds no vector")
-
+    f, loops = loop.read_loops(folder / "loop.txt")
     figures, worst = {}, []
     for name, gain in loops.items():
-        if not re.fullmatch(r"[a-z_]\w*", name) or not gain.dtype.kind == "c":
-            raise MeasureError(f"loop.txt: {name} is not a complex return ratio with a plain name")
         margin, frequency = loop.phase_margin(f, gain)
         figures[f"pm_{name}_deg"] = margin
         worst.append((margin, frequency, name))
