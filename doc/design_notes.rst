@@ -61,9 +61,14 @@ Operating point fails for six of sixteen mismatch samples
    The offset deck began from an operating point. With the real post
    amplifier, six samples at the typical corner stopped in gmin stepping,
    with the HBT self-heating network receiving NaN, and the transient
-   fallback failed as well. The deck now starts from a 1 us supply ramp,
-   where the zero operating point is trivial, and reads the offset over the
-   last 0.3 us of a 3 us run. All sixteen samples run, the worst at 1.29 mV.
+   fallback failed as well. The deck now starts from a supply ramp, where
+   the zero operating point is trivial, and reads the offset over the last
+   10% of the run. With a 1 us ramp one sample in 80 still stopped with
+   "timestep too small" in the replica follower (``xq2r``) while VDD passed
+   1.7 to 1.9 V. The ramp is now 2 us, the run 4 us and the largest time
+   step 1 ns; every sample at every corner runs, the worst at 1.84 mV. The
+   start-up of a mismatch sample is still a stiff event for ngspice, so a
+   later change of the bias can bring this back.
 
 Bias and VTIA regulator
 -----------------------
