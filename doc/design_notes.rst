@@ -70,6 +70,15 @@ Operating point fails for six of sixteen mismatch samples
    start-up of a mismatch sample is still a stiff event for ngspice, so a
    later change of the bias can bring this back.
 
+Operating point at ss_cold reached only by the transient fallback
+   The ac, noise and pulse decks at ss_cold found their operating point only
+   through ngspice's transient fallback, after gmin and source stepping
+   failed with the HBT self-heating network receiving NaN. The option
+   ``rshunt=1e12`` (1 pA/V from every node to ground) lets dynamic gmin
+   stepping converge there. Opening the loop-bench break resistors by a
+   1 m length upset the operating point of the ``dc_loop`` deck at ss_cold
+   in the same way; they are now opened by their multiplier (m=1e-6).
+
 Bias and VTIA regulator
 -----------------------
 
