@@ -7,6 +7,8 @@ Colbond post amplifier and output buffer block figures
 * VBN is the gate voltage of the diode-connected reference at 100 uA.
 iref 0 vbn 100u
 xmref vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
+* Without this hint the operating point does not converge at ss_hot with vcm 1.55 V.
+.nodeset v(vbn)=1.05
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -15,10 +17,12 @@ vbuf vdd vddbuf 0
 
 * INPUT
 * Both TIA outputs are modelled by sources behind their 190 ohm load resistors.
-* The transient holds +-10 mV and then +-50 mV, 400 ps each, so the thermal
-* state stays near the operating point as in the channel pulse bench.
+* The transient holds +-10 mV, +-25 mV (the 50 uA pulse) and +-50 mV, 400 ps
+* each, so the thermal state stays near the operating point as in the channel
+* pulse bench.
 vcm cm 0 {vcm}
-vd dn 0 dc 0 ac 1 pwl(0 0 20p 0.01 400p 0.01 420p -0.01 800p -0.01 820p 0.05 1.2n 0.05 1.22n -0.05 1.6n -0.05)
+vd dn 0 dc 0 ac 1 pwl(0 0 20p 0.01 400p 0.01 420p -0.01 800p -0.01 820p 0.025 1.2n 0.025 1.22n -0.025 1.6n -0.025
++ 1.62n 0.05 2n 0.05 2.02n -0.05 2.4n -0.05)
 einp sp cm dn 0 0.5
 einn sn cm dn 0 -0.5
 rsp sp inp 190
@@ -130,15 +134,19 @@ meas ac cin_ff find cin at=10g
 print gain_ac_db bw_ghz peak_db cin_ff
 
 * STEP GAIN
-tran 1p 1.6n
+tran 1p 2.4n
 let vt = v(outp) - v(outn)
 meas tran v10p avg vt from=300p to=400p
 meas tran v10m avg vt from=700p to=800p
-meas tran v50p avg vt from=1.1n to=1.2n
-meas tran v50m avg vt from=1.5n to=1.6n
+meas tran v25p avg vt from=1.1n to=1.2n
+meas tran v25m avg vt from=1.5n to=1.6n
+meas tran v50p avg vt from=1.9n to=2n
+meas tran v50m avg vt from=2.3n to=2.4n
 let gain_step10_db = db((v10p - v10m)/0.02)
+let gain_step25_db = db((v25p - v25m)/0.05)
 let gain_step50_db = db((v50p - v50m)/0.1)
 let step_comp_db = gain_step10_db - gain_step50_db
-print gain_step10_db gain_step50_db step_comp_db
+let step25_comp_db = gain_step10_db - gain_step25_db
+print gain_step10_db gain_step25_db gain_step50_db step_comp_db step25_comp_db
 .endc
 .end
