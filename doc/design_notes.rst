@@ -45,6 +45,47 @@ Post amplifier
    which keeps the feedback transconductance and triples its linear range.
    The ratio is now 0.22 dB and the bandwidth moved from 10.9 to 10.3 GHz.
 
+Post amplifier redesign
+   The first channel used an early candidate of the post amplifier with its
+   feedback tails tripled (entry above). The design that replaced it was
+   reached through these failures, each on the ``post_amp_block`` deck:
+
+   - Two Nx=1 input devices per side showed 10 to 12 fF at the input from
+     the Miller effect on Cbc. Cascodes on VDD and 150 ohm of degeneration
+     bring it to 7.6 fF at typical (9.0 fF at ss_hot).
+   - Stages coupled at the collectors reached only 10 to 12 GHz, because
+     each load carried the next pair's Miller capacitance. Emitter followers
+     now couple the stages.
+   - Follower-driven tails sit two Vbe below the load, 0.17 to 0.30 V at
+     ss_cold. The stage 1 and 2 drops are held near 0.25 V, stage 2 runs
+     Nx=7 at low density, and stage 3's feedback pair is driven through
+     base resistors instead of a follower.
+   - HV NMOS sinks on the follower outputs cost 1 to 1.8 dB at 20 GHz from
+     their drain capacitance. The follower sinks are rppd.
+   - With fixed bias the gain spread 3.4 to 4.4 dB over the corners, as
+     1/gm follows temperature. Part of each load is rsil, whose resistance
+     rises with temperature; the spread is now 15.6 to 16.4 dB.
+   - Steps of 10 and 50 mV hid a 1.2 to 1.7 dB expansion at 25 mV. Feedback
+     pairs 2 and 3 got 1.5 times the current and degeneration.
+   - Feedback-pair sinks at the emitters cut the bandwidth from 22 to
+     17 GHz. The pairs are degenerated into a common tail.
+   - The buffer compresses 0.6 to 0.9 dB at 315 mV out, because its
+     followers nearly cut off with 3.4 mA sinks. This stays open; the
+     channel's 5 uA against 50 uA row (linearity) holds at 0.17 dB.
+
+   In the channel the bandwidth at ss_hot with 0.72 nH moved from 6.57 to
+   7.96 GHz. The price is overshoot at ff_cold with 0.88 nH, 8.9% against
+   7.4%, and 5 mW of power.
+
+AC below 100 MHz disagrees with .dc and .tran
+   On the post amplifier block, .ac read 13.6 dB at 1 kHz where .dc and a
+   transient step both gave 17.4 dB. The kit's npn13G2 self-heating network
+   is linearized by .ac, and below about 100 MHz that reading disagrees
+   with the large-signal runs. The block bench now sweeps .ac from 100 MHz
+   and takes step gains from transients. The channel's low cutoff and the
+   offset loop's margin come from .ac near 5 MHz and carry the same doubt;
+   the pending list holds a transient check of them.
+
 Active-feedback loops have no unity crossing
    The first loop-gain run of the three stages (``post_amp_loop`` deck,
    typical corner) stopped in the post script, because no loop gain reaches
