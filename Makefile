@@ -31,7 +31,7 @@ typical: setup
 
 results: signoff
 	python doc/results_table.py README.md "schematic, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
-		signoff/colbond.toml:build/signoff/colbond/spec signoff/crossings.toml:build/signoff/crossings/spec
+		$(foreach config,$(CONFIGS),$(config):build/signoff/$(basename $(notdir $(config)))/spec)
 
 tia-block: setup
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)
