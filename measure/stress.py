@@ -22,17 +22,39 @@ def vce_peaks(npns, voltages):
 
 
 def vce_stress(npns, voltages, low_impedance=()):
-    """((Vce, path) of the worst npn, (Vce, path) of the worst npn whose base is not in low_impedance)."""
+    """((Vce, path) of the worst npn, (Vce, path) of the worst npn whose base is not driven from low impedance).
+
+    Each low_impedance entry is a device path, or 'base NET' for every npn whose base is on NET; an
+    extracted layout renames devices that share all three nets, but keeps the nets.
+    """
     peaks = vce_peaks(npns, voltages)
     if not peaks:
         raise MeasureError("there is no npn13G2 to judge")
-    unknown = sorted(set(low_impedance) - set(peaks))
+    paths, bases = _split_entries(low_impedance)
+    unknown = sorted(set(paths) - set(peaks))
     if unknown:
         raise MeasureError(f"the low-impedance list names {', '.join(unknown)}, which the listing does not hold")
-    high = {path: value for path, value in peaks.items() if path not in set(low_impedance)}
+    unused = sorted(set(bases) - {npn.base for npn in npns})
+    if unused:
+        raise MeasureError(f"the low-impedance list names base {', '.join(unused)}, which no npn13G2 of the listing has")
+    low = {npn.path for npn in npns if npn.path in paths or npn.base in bases}
+    high = {path: value for path, value in peaks.items() if path not in low}
     if not high:
         raise MeasureError("every npn13G2 is on the low-impedance list, so none is left to judge at the high-impedance limit")
     return _worst(peaks, max), _worst(high, max)
+
+
+def _split_entries(entries):
+    paths, bases = set(), set()
+    for entry in entries:
+        words = entry.split()
+        if len(words) == 1:
+            paths.add(words[0])
+        elif len(words) == 2 and words[0] == "base":
+            bases.add(words[1])
+        else:
+            raise MeasureError(f"the low-impedance entry '{entry}' is neither a device path nor 'base NET'")
+    return paths, bases
 
 
 def vds_min(devices, voltages, names=None):

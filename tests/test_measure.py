@@ -255,6 +255,20 @@ def test_vce_stress(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_vce_stress_by_base_net(order):
+    npns = netlist.parse_listing(LISTING).npn[::order]
+    q1, q2 = "xdut.xtia.xq1", "xdut.xtia.xq2"
+    assert stress.vce_stress(npns, NODES, ["base xdut.tout"]) == ((pytest.approx(2.05), q2), (pytest.approx(1.8), q1))
+    assert stress.vce_stress(npns, NODES, ["base in"]) == ((pytest.approx(2.05), q2), (pytest.approx(2.05), q2))
+    with pytest.raises(MeasureError):
+        stress.vce_stress(npns, NODES, ["base xdut.e1"])
+    with pytest.raises(MeasureError):
+        stress.vce_stress(npns, NODES, ["base in", "base xdut.tout"])
+    with pytest.raises(MeasureError):
+        stress.vce_stress(npns, NODES, ["bases in"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_sink_vds(order):
     mos = netlist.parse_listing(LISTING).mos[::order]
     assert stress.vds_min(mos, NODES) == (pytest.approx(0.45), "xdut.xtia.msink")
