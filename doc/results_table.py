@@ -54,19 +54,19 @@ def table(config_path, folder):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         status[cells[0]] = cells[-1]
 
-    lines = ["| Row | Limit | Unit | Typical | Worst | Where | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | Typical | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows(config_path):
         points = values.get(row["name"])
         state = status.get(row["about"])
         if state is None:
             raise SystemExit(f"{folder}: the run's table has no row '{row['about']}'")
         if not points:
-            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | {state} |")
+            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | | {state} |")
             continue
         typical = [point for point in points if point[0].split()[0] == "tt"]
         typical_text = f"{worst(row, typical)[1]:.4g}" if typical else ""
-        where, value, _ = worst(row, points)
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {where} | {state} |")
+        where, value, netlist = worst(row, points)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {where} | {netlist} | {state} |")
     return lines
 
 

@@ -33,3 +33,14 @@ def test_readme_without_markers_fails(tmp_path):
     (tmp_path / "README.md").write_text("# title\n")
     with pytest.raises(SystemExit):
         results_table.main(tmp_path / "README.md", "none")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_names_the_netlist_of_the_worst_point(tmp_path, order):
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "zt"\nfigure = "ac.zt_dbohm"\nmin = 66\nunit = "dBohm"\n'
+                                          'about = "Transimpedance"\n')
+    entries = ["zt,tt lbw=0.8n,71.1,dBohm,extracted", "zt,ss_cold lbw=0.72n,68.2,dBohm,schematic"][::order]
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(entries) + "\n")
+    (tmp_path / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n| Transimpedance | at least 66 | met |\n")
+    lines = results_table.table(tmp_path / "config.toml", tmp_path)
+    assert lines[2] == "| zt | at least 66 | dBohm | 71.1 | 68.2 | ss_cold lbw=0.72n | schematic | met |"
