@@ -2,9 +2,10 @@ CONFIG := signoff/colbond.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VENV := build/venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check typical results tia-block post-amp-block wire-plot clean
+.PHONY: setup test signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
 
 setup: $(VENV)/.done
 
@@ -17,14 +18,14 @@ $(VENV)/.done: requirements.txt
 test: setup
 	python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-typical: setup
+typical: setup layout
 	for bench in ac noise pulse offset tia_loop dc_loop vtia_loop post_amp_loop startup; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -33,15 +34,21 @@ results: signoff
 	python doc/results_table.py README.md "schematic, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
 		$(foreach config,$(CONFIGS),$(config):build/signoff/$(basename $(notdir $(config)))/spec)
 
-tia-block: setup
+tia-block: setup layout
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)
 
-post-amp-block: setup
+post-amp-block: setup layout
 	signoff sim $(CONFIG) post_amp_block --corner $(CORNER)
 
-wire-plot: setup
+wire-plot: setup layout
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
 	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, schematic (make wire-plot)"
+
+layout:
+	$(KLAYOUT_PYTHON) layout/tia_pair.py build/layout/tia_pair.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/tia_pair.gds doc/tia_pair_layout.png
 
 clean:
 	rm -rf build
