@@ -23,11 +23,4 @@ xdr2 d_e2 VSS VSS rppd w=1u l=3u
 xdrf d_e2 RFD VSS rppd w=2u l=4u
 xcpad DIN VSS cap_cmim w=5.77u l=5.77u   ; 50 fF, stands for the far bond pad on IN
 
-* WIRE LOADS
-xw1 TOUT VSS cparasitic c=3f
-xw2 TREF VSS cparasitic c=3f
-xw3 m_e2 VSS cparasitic c=2f
-xw4 d_e2 VSS cparasitic c=2f
-xw5 RFM VSS cparasitic c=2f
-xw6 RFD VSS cparasitic c=2f
 .ends tia_pair
