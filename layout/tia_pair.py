@@ -82,27 +82,28 @@ def resistor_end(x, y, to_y, width=0.3):
 
 
 # FLOORPLAN
-# Rows from the bottom: Q1 halves, cascodes, followers, resistors. Main and
-# dummy devices alternate in every row around the common centre line.
+# Rows from the bottom: Q1 halves, cascodes, followers, resistors. The Q1
+# halves alternate main and dummy, so IN and DIN are equally long; the
+# followers are common-centroid with the main pair inside, to keep TOUT short.
 Q1_ROW, CASCODE_ROW, FOLLOWER_ROW, RESISTOR_ROW = 0.0, 8.2, 16.4, 22.5
 Q1_X = {"xq1a": 0.0, "xd1a": 11.4, "xq1b": 22.8, "xd1b": 34.2}
 CASCODE_X = {"xq1c": 11.4, "xd1c": 22.8}
-FOLLOWER_X = {"xq2a": 7.4, "xd2a": 15.1, "xq2b": 22.8, "xd2b": 30.5}
+FOLLOWER_X = {"xd2a": 7.4, "xq2a": 15.1, "xq2b": 22.8, "xd2b": 30.5}
 RESISTORS = {  # left edge, w, l
-    "xrc": (8.4, 2.0, 0.85),
-    "xdrc": (11.9, 2.0, 0.85),
-    "xr2": (16.6, 1.0, 3.0),
-    "xdr2": (19.1, 1.0, 3.0),
-    "xrf": (24.1, 2.0, 4.0),
-    "xdrf": (27.6, 2.0, 4.0),
+    "xr2": (10.0, 1.0, 3.0),
+    "xdr2": (12.5, 1.0, 3.0),
+    "xrc": (16.0, 2.0, 0.85),
+    "xdrc": (19.5, 2.0, 0.85),
+    "xrf": (24.0, 2.0, 4.0),
+    "xdrf": (27.5, 2.0, 4.0),
 }
-RESISTOR_VIA = {"xrc": 9.4, "xdrc": 12.3, "xr2": 17.1, "xdr2": 19.6, "xrf": 25.1, "xdrf": 28.2}
+RESISTOR_VIA = {"xr2": 10.5, "xdr2": 13.0, "xrc": 17.0, "xdrc": 20.5, "xrf": 25.0, "xdrf": 28.2}
 VSS_LEFT, VSS_RIGHT = -6.5, 53.0
 
 # Tracks, by channel
 IN_Y, DIN_Y, VSS_Y = -2.7, -3.8, -5.2
 MC1_Y, DC1_Y, VCAS_Y = 3.0, 4.1, 5.2
-TOUT_Y, TREF_Y = 11.0, 12.4
+TOUT_Y, TREF_Y = 10.9, 13.5
 ME2_Y, DE2_Y, VTIA_Y = 19.0, 20.0, 21.0
 VTIA_TOP_Y, VSS_TOP_Y = 27.8, 29.2
 
@@ -174,7 +175,7 @@ track(DE2_Y, [FOLLOWER_X["xd2a"] - 0.5, FOLLOWER_X["xd2b"] - 0.5,
               RESISTOR_VIA["xdr2"], RESISTOR_VIA["xdrf"]], 0.5)
 
 # VTIA
-vtia_link = 21.2
+vtia_link = FOLLOWER_X["xq2b"] + 0.45
 track(VTIA_Y, [x + 0.45 for x in FOLLOWER_X.values()] + [vtia_link], 0.6)
 track(VTIA_TOP_Y, [RESISTOR_VIA["xrc"], RESISTOR_VIA["xdrc"], vtia_link], 0.6)
 vertical(vtia_link, VTIA_Y, VTIA_TOP_Y, 0.6)
