@@ -184,3 +184,83 @@ Offset spread of 1.4 mV sigma
 Replica pedestal off by 16%
    A w=1u replica pedestal sink tracked the correction pedestal only within
    16% over the corners (narrow-width effect). It is w=2.2u, l=2u (5%).
+
+Layout
+------
+
+The TIA pair is one cell of four rows (2610 um2), drawn by a klayout.db
+script with the kit's PCells and wired on Metal3 columns and Metal4 tracks.
+From the bottom, the Q1 halves alternate main and dummy, so IN and DIN are
+equally long (22.8 um on Metal4), then come the two cascodes, the followers
+in common centroid with the main pair inside, and the six rppd in
+main-and-dummy pairs. The dummy's 50 fF MIM sits below the Q1 row on the DIN
+track, and ptap1 ties on both VSS columns flank every row.
+
+The first drawing passed DRC and LVS, so no failure was met there. The
+planted fault (one main Q1 half wired to DIN) is caught by LVS.
+
+TIA margin lost to the TOUT wiring
+   With the followers interleaved main, dummy, main, dummy, the TOUT track
+   spanned 15.4 um and TOUT carried 5.4 fF of wiring. The ``tia_loop`` deck
+   on the extracted pair gave 52.4 degrees at ss_cold with 0.72 nH, against
+   58.0 on the schematic without wire loads (55.0 in the sign-off run of
+   commit c86a3d0, with the former estimates). The followers are now
+   common-centroid with the main pair inside, both Rc sit above the gap
+   between them, and the TOUT and TREF tracks are 2.6 um apart. TOUT
+   carries 4.9 fF and the margin is 52.7 degrees, 7.7 degrees above the
+   row. The remaining loss was not traced further.
+
+Operating point at ff_cold by the transient fallback
+   On the schematic, and on the first drawing, every ``tia_loop`` run at
+   ff_cold found its operating point only after gmin and source stepping
+   failed. The present drawing converges without it. This depends on the
+   netlist and can return with any change of the pair.
+
+What the extraction moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each pair of figures below comes from ``signoff sim signoff/colbond.toml``
+on the same circuits, once on the extracted pair and once with
+``--schematic``. The schematic no longer carries the estimated wire loads
+inside the pair, so it shows the drawn cell's whole effect. Core figures are
+at zero DC photocurrent (``tia_block`` deck). Phase margin, bandwidth and
+peaking are the worst over 0.72, 0.8 and 0.88 nH, with the wire length of
+the worst case in parentheses.
+
+========================  =========  ==============  ==============
+Figure                    Corner     Schematic       Extracted
+========================  =========  ==============  ==============
+A                         tt         8.37            8.37
+A                         ss_cold    7.78            7.78
+A                         ff_cold    9.04            9.04
+R_IN (ohm)                tt         66.0            66.0
+R_IN (ohm)                ss_cold    75.9            75.9
+R_IN (ohm)                ff_cold    54.7            54.7
+C_IN (fF)                 tt         66.9            72.4
+C_IN (fF)                 ss_cold    68.6            74.2
+C_IN (fF)                 ff_cold    65.1            71.5
+first core pole (GHz)     tt         29.5            26.1
+first core pole (GHz)     ss_cold    27.8            24.7
+first core pole (GHz)     ff_cold    33.5            28.9
+second core pole (GHz)    tt         69.4            58.1
+second core pole (GHz)    ss_cold    56.4            47.7
+second core pole (GHz)    ff_cold    98.4            81.4
+tia_pm (deg)              ss_cold    58.0 (0.72n)    52.7 (0.72n)
+tia_pm (deg)              ff_cold    61.0 (0.72n)    55.6 (0.72n)
+bandwidth (GHz)           tt         11.59 (0.72n)   11.63 (0.72n)
+bandwidth (GHz)           ss_hot     7.93 (0.72n)    8.06 (0.72n)
+bandwidth (GHz)           ff_cold    15.13 (0.88n)   15.15 (0.88n)
+peaking (dB)              ff_cold    0.36 (0.88n)    0.45 (0.88n)
+========================  =========  ==============  ==============
+
+The transimpedance at 100 MHz is unchanged (71.07, 71.91 and 70.17 dBohm
+at tt, ss_hot and ff_cold). Of the 5.5 fF that C_IN gains, 4.4 fF is the IN
+wiring in the extracted netlist, and 0.85 fF of that couples to DIN. Over
+all five corners and wire lengths, ``signoff run`` of the pair's own
+configuration gives tia_pm from 52.7 to 57.6 degrees on the extracted
+pair.
+
+Overshoot was not measured on the extracted pair. The ``pulse`` deck stops
+there, because its list of low-impedance devices names the Q1 and Q2
+halves by instance, and the extraction merges the parallel halves into
+unnamed devices.
