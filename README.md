@@ -119,13 +119,16 @@ configuration in `signoff/`, then the list of open items):
 Other targets: `make results` rewrites the tables above from a fresh
 sign-off run; `make tia-block CORNER=ss_cold` prints the TIA core's A, R_IN,
 C_IN and core poles; `make post-amp-block CORNER=tt` sweeps the post amplifier
-and buffer; `make wire-plot` redraws the plot above.
+and buffer; `make wire-plot` redraws the plot above; `make layout` draws the
+TIA pair into `build/layout/tia_pair.gds` (with the kit's KLayout Python in
+`$PYTHON_EXE`), and `make layout-plot` redraws `doc/tia_pair_layout.png`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the SPICE subcircuits |
+| layout/ | the script that draws the TIA pair |
 | benches/ | ngspice decks, the photodiode model and the post scripts |
 | measure/ | Python measurement code (bandwidth, peaking, overshoot, settling, phase margin, device stress) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
