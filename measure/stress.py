@@ -30,18 +30,23 @@ def vce_stress(npns, voltages, low_impedance=()):
     peaks = vce_peaks(npns, voltages)
     if not peaks:
         raise MeasureError("there is no npn13G2 to judge")
-    paths, bases = _split_entries(low_impedance)
-    unknown = sorted(set(paths) - set(peaks))
-    if unknown:
-        raise MeasureError(f"the low-impedance list names {', '.join(unknown)}, which the listing does not hold")
-    unused = sorted(set(bases) - {npn.base for npn in npns})
-    if unused:
-        raise MeasureError(f"the low-impedance list names base {', '.join(unused)}, which no npn13G2 of the listing has")
-    low = {npn.path for npn in npns if npn.path in paths or npn.base in bases}
+    low = low_impedance_paths(npns, low_impedance)
     high = {path: value for path, value in peaks.items() if path not in low}
     if not high:
         raise MeasureError("every npn13G2 is on the low-impedance list, so none is left to judge at the high-impedance limit")
     return _worst(peaks, max), _worst(high, max)
+
+
+def low_impedance_paths(npns, entries):
+    """The paths of the npns that entries name, by path or as 'base NET'; every entry must name one."""
+    paths, bases = _split_entries(entries)
+    unknown = sorted(paths - {npn.path for npn in npns})
+    if unknown:
+        raise MeasureError(f"the low-impedance list names {', '.join(unknown)}, which the listing does not hold")
+    unused = sorted(bases - {npn.base for npn in npns})
+    if unused:
+        raise MeasureError(f"the low-impedance list names base {', '.join(unused)}, which no npn13G2 of the listing has")
+    return {npn.path for npn in npns if npn.path in paths or npn.base in bases}
 
 
 def _split_entries(entries):

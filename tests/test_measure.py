@@ -10,6 +10,7 @@ import pytest
 from scipy import optimize, signal
 
 from measure import MeasureError, loop, netlist, response, step, stress, wrdata
+from measure.post import read_list
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -266,6 +267,16 @@ def test_vce_stress_by_base_net(order):
         stress.vce_stress(npns, NODES, ["base in", "base xdut.tout"])
     with pytest.raises(MeasureError):
         stress.vce_stress(npns, NODES, ["bases in"])
+
+
+def test_extracted_tia_pair_classified_by_base_net():
+    # extraction renames the parallel Q1 and Q2 halves (x7 to x16) and keeps the cascodes' names
+    npns = netlist.parse_listing((ROOT / "tests" / "cases" / "listing_extracted_tia_pair.txt").read_text()).npn
+    bases = [entry for entry in read_list(ROOT / "benches" / "npn_lowz.txt") if entry.startswith("base ")]
+    low = stress.low_impedance_paths(npns, bases)
+    assert len(npns) == 10
+    assert low == {npn.path for npn in npns} - {"xdut.xch.xtia.xq1c", "xdut.xch.xtia.xd1c"}
+    assert {npn.base for npn in npns if npn.path in low} == {"in", "xdut.din", "xdut.xch.tout", "xdut.xch.tref"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
