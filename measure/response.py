@@ -4,6 +4,7 @@ import skrf
 from measure.errors import MeasureError, paired
 
 DROP_DB = 3.0
+FLAT_DB = 1e-6  # a rise this small is rounding, so a flat response reads exactly zero
 
 
 def network(f, h):
@@ -41,23 +42,21 @@ def low_cutoff(f, h, f_ref):
 
 
 def peaking(f, h, f_ref):
-    """(dB of the highest level above the f_ref level over f >= f_ref, its frequency); (0, f_ref) if none."""
+    """(dB of the highest level above the f_ref level, below or above f_ref, its frequency); (0, f_ref) if none."""
     logf, db = _curve(f, h)
     x_ref = _log_reference(logf, f_ref)
     ref = np.interp(x_ref, logf, db)
-    above = logf > x_ref
-    xs, ys = np.r_[x_ref, logf[above]], np.r_[ref, db[above]]
-    k = int(np.argmax(ys))
-    if ys[k] <= ref:
+    k = int(np.argmax(db))
+    if db[k] <= ref + FLAT_DB:
         return 0.0, float(f_ref)
-    x_peak, y_peak = xs[k], ys[k]
+    x_peak, y_peak = logf[k], db[k]
 
     # The sampled maximum sits up to half a step off the true peak, so fit a parabola in log f.
-    if 0 < k < len(xs) - 1:
-        a, b, c = np.polyfit(xs[k - 1:k + 2] - xs[k], ys[k - 1:k + 2], 2)
+    if 0 < k < len(logf) - 1:
+        a, b, c = np.polyfit(logf[k - 1:k + 2] - logf[k], db[k - 1:k + 2], 2)
         if a < 0:
-            offset = float(np.clip(-b / (2 * a), xs[k - 1] - xs[k], xs[k + 1] - xs[k]))
-            x_peak, y_peak = xs[k] + offset, max(y_peak, c + b * offset + a * offset**2)
+            offset = float(np.clip(-b / (2 * a), logf[k - 1] - logf[k], logf[k + 1] - logf[k]))
+            x_peak, y_peak = logf[k] + offset, max(y_peak, c + b * offset + a * offset**2)
     return float(y_peak - ref), float(10**x_peak)
 
 

@@ -64,6 +64,52 @@ def test_butterworth_has_no_peaking():
     assert response.peaking(f, h, 1e7) == (0.0, 1e7)
 
 
+def offset_loop_hump(fu, ratio):
+    """1/(1 + T) for an integrator crossing unity at fu with an extra pole at ratio fu, and its peak.
+
+    With a = wu p, |S|^2 is largest at w^2 = (a + sqrt(a^2 + 2 a p^2))/2.
+    """
+    wu, p = 2 * np.pi * fu, 2 * np.pi * fu * ratio
+    a = wu * p
+
+    def h(x):
+        s = 2j * np.pi * np.asarray(x)
+        return s * (s + p) / (s**2 + s * p + a)
+
+    w_peak = math.sqrt((a + math.sqrt(a**2 + 2 * a * p**2)) / 2)
+    return h, w_peak / (2 * np.pi)
+
+
+@pytest.mark.parametrize("ratio", [3.0, 7.0])
+def test_peaking_below_reference(ratio):
+    h, f_peak = offset_loop_hump(5e6, ratio)
+    b, a = second_order(1 / math.sqrt(2), 10e9)
+    f = np.logspace(5, 11, 1201)
+    expected = 20 * np.log10(abs(h(f_peak)) / abs(h(1e8)))
+    assert expected > 0.5
+    peak_db, peak_hz = response.peaking(f, h(f) * analog(b, a, f), 1e8)
+    assert peak_db == pytest.approx(expected, abs=0.01)
+    assert peak_hz == pytest.approx(f_peak, rel=0.005)
+
+
+@pytest.mark.parametrize("ratio, q", [(3.0, 1.0), (7.0, 2.0)])
+def test_peaking_picks_the_higher_side(ratio, q):
+    h, f_low = offset_loop_hump(5e6, ratio)
+    fn = 6e9
+    f_high = fn * math.sqrt(1 - 1 / (2 * q**2))
+    f = np.logspace(5, 11, 1201)
+    b, a = second_order(q, fn)
+    zt = h(f) * analog(b, a, f)
+
+    # the loop term is 1 at f_high and the second-order term 1 at f_low, within 1e-4 dB
+    low_db = 20 * np.log10(abs(h(f_low)) / abs(h(1e8)))
+    high_db = 20 * np.log10(q / math.sqrt(1 - 1 / (4 * q**2)) / abs(h(1e8)))
+    assert abs(low_db - high_db) > 0.3
+    peak_db, peak_hz = response.peaking(f, zt, 1e8)
+    assert peak_db == pytest.approx(max(low_db, high_db), abs=0.01)
+    assert peak_hz == pytest.approx(f_low if low_db > high_db else f_high, rel=0.005)
+
+
 def test_level_and_low_cutoff():
     fl, fh, gain = 1e5, 1e10, 2000.0
 
@@ -375,6 +421,17 @@ def test_post_ac(project):
     assert figures["peak_db"] == pytest.approx(1.249, abs=0.01)
     assert figures["peak_ghz"] == pytest.approx(8 / math.sqrt(2), rel=0.005)
     assert figures["fl_mhz"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_post_ac_low_hump(project):
+    root, folder = project
+    h, f_peak = offset_loop_hump(5e6, 3.0)
+    f = np.logspace(4, 11, 1401)
+    write_complex(folder / "ac.txt", f, {"zt": 2000 * h(f) * analog(*second_order(1 / math.sqrt(2), 10e9), f)})
+    done, figures = post(root, folder, "ac.py")
+    assert done.returncode == 0, done.stderr
+    assert figures["peak_db"] == pytest.approx(20 * np.log10(abs(h(f_peak)) / abs(h(1e8))), abs=0.01)
+    assert figures["peak_ghz"] == pytest.approx(f_peak / 1e9, rel=0.005)
 
 
 def step_response(t):
