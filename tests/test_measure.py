@@ -173,6 +173,46 @@ def test_window_mean():
             step.window_mean(t, t, *window)
 
 
+def offset_loop_step(t, t_step, height, tau=None, zeta=None, fn=None):
+    """Output after a step of DC input that a first-order (tau) or second-order (zeta, fn) loop removes."""
+    x = np.clip(t - t_step, 0, None)
+    if tau is not None:
+        y = np.exp(-x / tau)
+    else:
+        sigma, wd = zeta * 2 * np.pi * fn, 2 * np.pi * fn * math.sqrt(1 - zeta**2)
+        y = np.exp(-sigma * x) * (np.cos(wd * x) - sigma / wd * np.sin(wd * x))
+    return np.where(t > t_step, height * y, 0.0)
+
+
+@pytest.mark.parametrize("height", [0.02, -0.02])
+def test_loop_decay_first_order(height):
+    t = np.linspace(0, 1.1e-6, 110001)
+    tau, undershoot, step_height = step.loop_decay(t, 1e-3 + offset_loop_step(t, 100e-9, height, tau=30e-9), 100e-9, t[-1])
+    assert tau == pytest.approx(30e-9, rel=1e-3)
+    assert undershoot == pytest.approx(0, abs=1e-6)
+    assert step_height == pytest.approx(height, rel=1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.7])
+def test_loop_decay_second_order(zeta):
+    # the first minimum of exp(-sigma t)(cos wd t - sigma/wd sin wd t) is -exp(-2 zeta acos(zeta)/sqrt(1 - zeta^2))
+    t = np.linspace(0, 1.6e-6, 160001)
+    y = 1e-3 + offset_loop_step(t, 100e-9, -0.02, zeta=zeta, fn=5e6)
+    _, undershoot, height = step.loop_decay(t, y, 100e-9, t[-1])
+    assert undershoot == pytest.approx(100 * math.exp(-2 * zeta * math.acos(zeta) / math.sqrt(1 - zeta**2)), abs=0.05)
+    assert height == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_loop_decay_without_decay_raises():
+    t = np.linspace(0, 1.1e-6, 11001)
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, np.zeros_like(t), 100e-9, t[-1])
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, offset_loop_step(t, 100e-9, 0.02, tau=3e-6), 100e-9, t[-1])
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, offset_loop_step(t, 100e-9, 0.02, tau=30e-9), 100e-9, 2e-6)
+
+
 # LOOP GAIN
 
 def test_two_pole_phase_margin():
@@ -571,7 +611,44 @@ def test_post_startup_dead_channel(project):
     assert figures["settle_us"] == 0 and figures["level_mv"] == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "local_loop.py", "offset.py", "startup.py"])
+@pytest.mark.parametrize("zeta", [None, 0.5])
+def test_post_dc_loop_step(project, zeta):
+    root, folder = project
+    t = np.linspace(0, 1.1e-6, 11001)
+    if zeta is None:
+        vdiff = offset_loop_step(t, 100e-9, 0.017, tau=1 / (2 * np.pi * 5e6))
+    else:
+        vdiff = offset_loop_step(t, 100e-9, 0.017, zeta=zeta, fn=5e6)
+    write_table(folder / "step.txt", ["time", "vdiff", "vint"], [t, 2e-4 + vdiff, 1.3 + 0 * t])
+    (folder / "run.log").write_text("Circuit: offset loop step\nt_step = 1e-07\n")
+    done, figures = post(root, folder, "dc_loop_step.py")
+    assert done.returncode == 0, done.stderr
+    assert figures["step_mv"] == pytest.approx(17, rel=0.01)
+    assert figures["drift_pct"] == pytest.approx(0, abs=0.01)
+    if zeta is None:
+        assert figures["fl_mhz"] == pytest.approx(5, rel=0.01)
+        assert figures["undershoot_pct"] == pytest.approx(0, abs=1e-6)
+    else:
+        assert figures["undershoot_pct"] == pytest.approx(29.84, rel=0.02)
+
+
+def test_post_dc_loop_step_garbled(project):
+    root, folder = project
+    t = np.linspace(0, 1.1e-6, 2201)
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, offset_loop_step(t, 100e-9, 0.017, tau=30e-9)])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    (folder / "run.log").write_text("t_step = 1e-07\n")
+    assert post(root, folder, "dc_loop_step.py")[0].returncode == 0
+    (folder / "step.txt").write_text((folder / "step.txt").read_text().replace("e-09", "e-O9", 1))
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, 0 * t])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    (folder / "run.log").write_text("t_step = 1e-09\n")
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, offset_loop_step(t, 1e-9, 0.017, tau=30e-9)])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+
+
+@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "local_loop.py", "offset.py", "startup.py", "dc_loop_step.py"])
 def test_post_missing_file(project, script):
     root, folder = project
     done, figures = post(root, folder, script)
