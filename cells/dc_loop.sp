@@ -1,10 +1,8 @@
 .subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS
 
 * SENSE FILTERS
-xrfp SENSEP fp VSS rppd w=1u l=19u   ; 5 kohm; with 0.15 pF and the input gates near 60 MHz
-xrfn SENSEN fn VSS rppd w=1u l=19u
-xcfp fp VSS cap_cmim w=10u l=10u
-xcfn fn VSS cap_cmim w=10u l=10u
+xrfp SENSEP fp VSS rppd w=1u l=7.6u   ; 2 kohm; with the input gates near 150 MHz
+xrfn SENSEN fn VSS rppd w=1u l=7.6u
 
 * TRANSCONDUCTOR AND INTEGRATOR
 * The cascodes hold both input drains at the same voltage, because the
@@ -14,9 +12,9 @@ xmin1 gm_d1 fp gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2   ; 200 um2 each, 1 mV
 xmin2 gm_d2 fn gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2
 xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmcas2 vint vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
-xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=30u l=3.4u ng=2
-xmld2 vint gm_mirror VDD VDD sg13_hv_pmos w=30u l=3.4u ng=2
-xcint vint VSS cap_cmim w=57.7u l=57.7u   ; 5 pF, loop crossover near 5 MHz
+xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u   ; small, so the mirror pole sits above 60 MHz
+xmld2 vint gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
+xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
 
 * STEERED CORRECTION PAIR
 * I_T near 105 uA steered between IN and DIN. At 105 C IN sits at 0.75 V,

@@ -184,3 +184,101 @@ Offset spread of 1.4 mV sigma
 Replica pedestal off by 16%
    A w=1u replica pedestal sink tracked the correction pedestal only within
    16% over the corners (narrow-width effect). It is w=2.2u, l=2u (5%).
+
+Low-frequency hump of 0.9 dB near 18 MHz
+   Once the peaking search covered the whole sweep, the ``ac`` deck showed
+   the transimpedance 0.9 dB above its 100 MHz level near 18.6 MHz at
+   ff_cold, the largest gain in the band. The loop was not first-order. The
+   5 kohm sense filters with 0.15 pF and the 0.49 pF input gates sat at
+   47 MHz, and the 102 um2 PMOS mirror (98 uS into 0.6 pF) put a pole near
+   20 MHz, so the loop gain had 28 degrees of extra phase at 10 MHz and
+   1/(1 + T) peaked at 1.9 dB (``dc_loop`` deck, ff_cold). The .ac gain of
+   the post amplifier, 1 dB lower at 20 MHz than at 100 MHz, hid half of it.
+   The fix has three parts:
+
+   - The filters are 2 kohm with the gate capacitance alone (near 150 MHz).
+   - The mirror devices are w=6u, l=2u. In strong inversion their share of
+     the offset goes with 1/L at any width, and the pole rises above 60 MHz.
+   - The integrator is 7.5 pF instead of 5 pF, which puts the step cut-off
+     at tt near 5 MHz (next entry) and lowers the loop gain where the
+     remaining phase lag lies.
+
+   The loop gain area below crossover must be paid back above it, so a
+   flatter hump is a wider one. Part of it now reaches 100 MHz, which lifts
+   the reference by 0.13 to 0.31 dB over the 1 GHz level and makes zt read
+   higher and bw lower by that much. We judged the design on the largest
+   level below 1 GHz against the 1 GHz level, which is at most 0.46 dB at
+   every corner and crossing (``ac`` deck, 0.72 nH, schematic).
+
+Offset loop faster in transient than in .ac
+   The ``dc_loop_step`` deck steps the DC photocurrent by 5 uA and fits the
+   decay of the output. On the first loop it gave 9.3 MHz at tt and
+   13.5 MHz with 6.2% undershoot at ff_cold, where .ac gave a low cut-off
+   of 4.5 and 6.0 MHz. The post amplifier's .dc gain is 25% above its .ac
+   gain at tt, and the loop gain follows it. The rows on the step deck
+   therefore hold the loop, and the .ac figures are shown for comparison.
+   A two-pole loop with 60 degrees of margin undershoots 8.8%, so the
+   undershoot row holds 8.7%.
+
+   With the loop as it now stands (schematic, 0.8 nH for the step and loop
+   decks, worst wire for the ``ac`` deck):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Step cut-off (MHz)
+        - Undershoot (%)
+        - .ac fl_mhz
+        - dc_loop_pm (deg)
+        - ugf_mhz
+      * - tt
+        - 4.74
+        - 0.00
+        - 3.95
+        - 84.7
+        - 3.36
+      * - ss_hot
+        - 2.84
+        - 0.00
+        - 2.44
+        - 86.0
+        - 2.18
+      * - ss_cold
+        - 4.89
+        - 0.01
+        - 4.03
+        - 84.4
+        - 3.45
+      * - ff_cold
+        - 7.07
+        - 0.04
+        - 5.75
+        - 83.6
+        - 4.59
+      * - ff_hot
+        - 3.45
+        - 0.00
+        - 2.90
+        - 85.8
+        - 2.48
+      * - hbt_fast_res_high_hot
+        - 5.10
+        - 0.02
+        - 4.07
+        - 83.2
+        - 3.68
+      * - ss_cold_high_vdd
+        - 5.77
+        - 0.03
+        - 4.73
+        - 83.9
+        - 3.98
+
+   The step cut-off is 1.2 times the .ac fl_mhz and 1.4 to 1.5 times
+   ugf_mhz at every corner. The two other crossings sit near 3.4 MHz.
+
+   The wider filters let the pair see more of a 50 uA pulse, so the loop
+   shifts the baseline sooner after it. The ``pulse`` deck's gain_ratio_db
+   at ff_cold moved from 0.17 to 0.38 dB (limit 0.5), while overshoot went
+   from 8.9% to 8.8% with 0.88 nH.
