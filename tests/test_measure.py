@@ -65,6 +65,52 @@ def test_butterworth_has_no_peaking():
     assert response.peaking(f, h, 1e7) == (0.0, 1e7)
 
 
+def offset_loop_hump(fu, ratio):
+    """1/(1 + T) for an integrator crossing unity at fu with an extra pole at ratio fu, and its peak.
+
+    With a = wu p, |S|^2 is largest at w^2 = (a + sqrt(a^2 + 2 a p^2))/2.
+    """
+    wu, p = 2 * np.pi * fu, 2 * np.pi * fu * ratio
+    a = wu * p
+
+    def h(x):
+        s = 2j * np.pi * np.asarray(x)
+        return s * (s + p) / (s**2 + s * p + a)
+
+    w_peak = math.sqrt((a + math.sqrt(a**2 + 2 * a * p**2)) / 2)
+    return h, w_peak / (2 * np.pi)
+
+
+@pytest.mark.parametrize("ratio", [3.0, 7.0])
+def test_peaking_below_reference(ratio):
+    h, f_peak = offset_loop_hump(5e6, ratio)
+    b, a = second_order(1 / math.sqrt(2), 10e9)
+    f = np.logspace(5, 11, 1201)
+    expected = 20 * np.log10(abs(h(f_peak)) / abs(h(1e8)))
+    assert expected > 0.5
+    peak_db, peak_hz = response.peaking(f, h(f) * analog(b, a, f), 1e8)
+    assert peak_db == pytest.approx(expected, abs=0.01)
+    assert peak_hz == pytest.approx(f_peak, rel=0.005)
+
+
+@pytest.mark.parametrize("ratio, q", [(3.0, 1.0), (7.0, 2.0)])
+def test_peaking_picks_the_higher_side(ratio, q):
+    h, f_low = offset_loop_hump(5e6, ratio)
+    fn = 6e9
+    f_high = fn * math.sqrt(1 - 1 / (2 * q**2))
+    f = np.logspace(5, 11, 1201)
+    b, a = second_order(q, fn)
+    zt = h(f) * analog(b, a, f)
+
+    # the loop term is 1 at f_high and the second-order term 1 at f_low, within 1e-4 dB
+    low_db = 20 * np.log10(abs(h(f_low)) / abs(h(1e8)))
+    high_db = 20 * np.log10(q / math.sqrt(1 - 1 / (4 * q**2)) / abs(h(1e8)))
+    assert abs(low_db - high_db) > 0.3
+    peak_db, peak_hz = response.peaking(f, zt, 1e8)
+    assert peak_db == pytest.approx(max(low_db, high_db), abs=0.01)
+    assert peak_hz == pytest.approx(f_low if low_db > high_db else f_high, rel=0.005)
+
+
 def test_level_and_low_cutoff():
     fl, fh, gain = 1e5, 1e10, 2000.0
 
@@ -126,6 +172,46 @@ def test_window_mean():
     for window in [(-0.1, 0.5), (0.5, 1.2), (0.5, 0.5), (0.501, 0.509)]:
         with pytest.raises(MeasureError):
             step.window_mean(t, t, *window)
+
+
+def offset_loop_step(t, t_step, height, tau=None, zeta=None, fn=None):
+    """Output after a step of DC input that a first-order (tau) or second-order (zeta, fn) loop removes."""
+    x = np.clip(t - t_step, 0, None)
+    if tau is not None:
+        y = np.exp(-x / tau)
+    else:
+        sigma, wd = zeta * 2 * np.pi * fn, 2 * np.pi * fn * math.sqrt(1 - zeta**2)
+        y = np.exp(-sigma * x) * (np.cos(wd * x) - sigma / wd * np.sin(wd * x))
+    return np.where(t > t_step, height * y, 0.0)
+
+
+@pytest.mark.parametrize("height", [0.02, -0.02])
+def test_loop_decay_first_order(height):
+    t = np.linspace(0, 1.1e-6, 110001)
+    tau, undershoot, step_height = step.loop_decay(t, 1e-3 + offset_loop_step(t, 100e-9, height, tau=30e-9), 100e-9, t[-1])
+    assert tau == pytest.approx(30e-9, rel=1e-3)
+    assert undershoot == pytest.approx(0, abs=1e-6)
+    assert step_height == pytest.approx(height, rel=1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.7])
+def test_loop_decay_second_order(zeta):
+    # the first minimum of exp(-sigma t)(cos wd t - sigma/wd sin wd t) is -exp(-2 zeta acos(zeta)/sqrt(1 - zeta^2))
+    t = np.linspace(0, 1.6e-6, 160001)
+    y = 1e-3 + offset_loop_step(t, 100e-9, -0.02, zeta=zeta, fn=5e6)
+    _, undershoot, height = step.loop_decay(t, y, 100e-9, t[-1])
+    assert undershoot == pytest.approx(100 * math.exp(-2 * zeta * math.acos(zeta) / math.sqrt(1 - zeta**2)), abs=0.05)
+    assert height == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_loop_decay_without_decay_raises():
+    t = np.linspace(0, 1.1e-6, 11001)
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, np.zeros_like(t), 100e-9, t[-1])
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, offset_loop_step(t, 100e-9, 0.02, tau=3e-6), 100e-9, t[-1])
+    with pytest.raises(MeasureError):
+        step.loop_decay(t, offset_loop_step(t, 100e-9, 0.02, tau=30e-9), 100e-9, 2e-6)
 
 
 # LOOP GAIN
@@ -402,6 +488,17 @@ def test_post_ac(project):
     assert figures["fl_mhz"] == pytest.approx(0.1, rel=0.01)
 
 
+def test_post_ac_low_hump(project):
+    root, folder = project
+    h, f_peak = offset_loop_hump(5e6, 3.0)
+    f = np.logspace(4, 11, 1401)
+    write_complex(folder / "ac.txt", f, {"zt": 2000 * h(f) * analog(*second_order(1 / math.sqrt(2), 10e9), f)})
+    done, figures = post(root, folder, "ac.py")
+    assert done.returncode == 0, done.stderr
+    assert figures["peak_db"] == pytest.approx(20 * np.log10(abs(h(f_peak)) / abs(h(1e8))), abs=0.01)
+    assert figures["peak_ghz"] == pytest.approx(f_peak / 1e9, rel=0.005)
+
+
 def step_response(t):
     """Unit step of a second-order system with zeta = 0.5 at 20 GHz, zero before t = 0."""
     zeta, wn = 0.5, 2 * np.pi * 20e9
@@ -539,7 +636,44 @@ def test_post_startup_dead_channel(project):
     assert figures["settle_us"] == 0 and figures["level_mv"] == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "local_loop.py", "offset.py", "startup.py"])
+@pytest.mark.parametrize("zeta", [None, 0.5])
+def test_post_dc_loop_step(project, zeta):
+    root, folder = project
+    t = np.linspace(0, 1.1e-6, 11001)
+    if zeta is None:
+        vdiff = offset_loop_step(t, 100e-9, 0.017, tau=1 / (2 * np.pi * 5e6))
+    else:
+        vdiff = offset_loop_step(t, 100e-9, 0.017, zeta=zeta, fn=5e6)
+    write_table(folder / "step.txt", ["time", "vdiff", "vint"], [t, 2e-4 + vdiff, 1.3 + 0 * t])
+    (folder / "run.log").write_text("Circuit: offset loop step\nt_step = 1e-07\n")
+    done, figures = post(root, folder, "dc_loop_step.py")
+    assert done.returncode == 0, done.stderr
+    assert figures["step_mv"] == pytest.approx(17, rel=0.01)
+    assert figures["drift_pct"] == pytest.approx(0, abs=0.01)
+    if zeta is None:
+        assert figures["fl_mhz"] == pytest.approx(5, rel=0.01)
+        assert figures["undershoot_pct"] == pytest.approx(0, abs=1e-6)
+    else:
+        assert figures["undershoot_pct"] == pytest.approx(29.84, rel=0.02)
+
+
+def test_post_dc_loop_step_garbled(project):
+    root, folder = project
+    t = np.linspace(0, 1.1e-6, 2201)
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, offset_loop_step(t, 100e-9, 0.017, tau=30e-9)])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    (folder / "run.log").write_text("t_step = 1e-07\n")
+    assert post(root, folder, "dc_loop_step.py")[0].returncode == 0
+    (folder / "step.txt").write_text((folder / "step.txt").read_text().replace("e-09", "e-O9", 1))
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, 0 * t])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+    (folder / "run.log").write_text("t_step = 1e-09\n")
+    write_table(folder / "step.txt", ["time", "vdiff"], [t, offset_loop_step(t, 1e-9, 0.017, tau=30e-9)])
+    assert post(root, folder, "dc_loop_step.py")[0].returncode != 0
+
+
+@pytest.mark.parametrize("script", ["ac.py", "pulse.py", "loop.py", "local_loop.py", "offset.py", "startup.py", "dc_loop_step.py"])
 def test_post_missing_file(project, script):
     root, folder = project
     done, figures = post(root, folder, script)
