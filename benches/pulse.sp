@@ -7,20 +7,21 @@ Colbond channel pulse response
 xdut in outp outn iref vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
-* 50 uA then 5 uA, each 500 ps wide at half height with 20 ps edges
-ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n 50u 1.5n 50u 1.52n 0 3n 0 3.02n 5u 3.5n 5u 3.52n 0)
+* 50 uA then 5 uA, each 500 ps wide at half height with 20 ps edges. The
+* 5 uA pulse waits until the tail window 2 ns after the 50 uA pulse is over.
+ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n 50u 1.5n 50u 1.52n 0 4n 0 4.02n 5u 4.5n 5u 4.52n 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 listing e
-tran 1p 4.5n
+tran 1p 5n
 let vdiff = v(outp) - v(outn)
 wrdata pulse.txt vdiff
 wrdata nodes.txt all
 echo "t_on50 = 1.01e-09"
 echo "t_off50 = 1.51e-09"
-echo "t_on5 = 3.01e-09"
-echo "t_off5 = 3.51e-09"
+echo "t_on5 = 4.01e-09"
+echo "t_off5 = 4.51e-09"
 .endc
 .end

@@ -387,10 +387,11 @@ def step_response(t):
 
 def test_post_pulse(project):
     root, folder = project
-    t = np.linspace(0, 4.5e-9, 9001)
-    times = {"t_on50": 1.01e-9, "t_off50": 1.51e-9, "t_on5": 3.01e-9, "t_off5": 3.51e-9}
+    t = np.linspace(0, 5e-9, 10001)
+    times = {"t_on50": 1.01e-9, "t_off50": 1.51e-9, "t_on5": 4.01e-9, "t_off5": 4.51e-9}
+    shelf = 0.0015 * ((t > 3.3e-9) & (t < 3.7e-9))  # 1.5% of the 50 uA level, only around 2 ns after its fall
     vdiff = (0.005 + 0.100 * (step_response(t - times["t_on50"]) - step_response(t - times["t_off50"]))
-             + 0.009 * (step_response(t - times["t_on5"]) - step_response(t - times["t_off5"])))
+             + 0.009 * (step_response(t - times["t_on5"]) - step_response(t - times["t_off5"])) + shelf)
     write_table(folder / "pulse.txt", ["time", "vdiff"], [t, vdiff])
 
     bump = np.exp(-(((t - 2e-9) / 50e-12) ** 2))
@@ -404,6 +405,7 @@ def test_post_pulse(project):
     assert done.returncode == 0, done.stderr
     assert figures["level_mv"] == pytest.approx(100, abs=0.01)
     assert figures["overshoot_pct"] == pytest.approx(16.30, abs=0.05)
+    assert figures["tail_pct"] == pytest.approx(1.5, abs=0.01)
     assert figures["level5_mv"] == pytest.approx(9, abs=0.01)
     assert figures["gain_ratio_db"] == pytest.approx(20 * math.log10(10 / 9), abs=0.01)
     assert figures["vce_max_v"] == pytest.approx(2.05, abs=1e-3)
@@ -419,6 +421,18 @@ def test_post_pulse(project):
     (root / "benches" / "sinks.txt").write_text("xdut.xtia.msink\n")
     (root / "benches" / "npn_lowz.txt").write_text("xdut.xtia.xq7\n")
     assert post(root, folder, "pulse.py")[0].returncode != 0
+
+
+def test_post_pulse_tail_overlaps_small_pulse(project):
+    root, folder = project
+    t = np.linspace(0, 4.5e-9, 9001)
+    times = {"t_on50": 1.01e-9, "t_off50": 1.51e-9, "t_on5": 3.01e-9, "t_off5": 3.51e-9}
+    vdiff = 0.1 * (step_response(t - times["t_on50"]) - step_response(t - times["t_off50"]))
+    write_table(folder / "pulse.txt", ["time", "vdiff"], [t, vdiff + 0.01 * (step_response(t - times["t_on5"]))])
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in times.items()))
+    done, figures = post(root, folder, "pulse.py")
+    assert done.returncode != 0 and not figures
+    assert "tail window" in done.stderr
 
 
 def test_modulus_margin_known_answer():

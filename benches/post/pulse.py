@@ -6,10 +6,12 @@ from pathlib import Path
 ROOT = Path(__file__).absolute().parents[2]
 sys.path.insert(0, str(ROOT))  # run by path, so the root is not on sys.path
 
-from measure import MeasureError, netlist, post, step, stress, wrdata  # noqa: E402
+from measure import MeasureError, netlist, post, step, stress, tail, wrdata  # noqa: E402
 
 BASELINE_S = 200e-12
 SETTLED_S = 150e-12
+TAIL_DELAY_S = 2e-9
+TAIL_WIDTH_S = 200e-12
 LOW_IMPEDANCE_LIST = ROOT / "benches" / "npn_lowz.txt"
 SINK_LIST = ROOT / "benches" / "sinks.txt"
 
@@ -33,6 +35,12 @@ def measure(folder):
     if not ratio > 0:
         raise MeasureError(f"the 50 uA and 5 uA pulses give levels of opposite sign ({level50 * 1e3:.4g} and {level5 * 1e3:.4g} mV)")
 
+    # TAIL OF THE 50 UA PULSE
+    tail_end = times["t_off50"] + TAIL_DELAY_S + TAIL_WIDTH_S / 2
+    if tail_end > times["t_on5"] - BASELINE_S:
+        raise MeasureError(f"the tail window ends at {tail_end:.4g} s, inside the 5 uA pulse or its baseline")
+    tail50 = tail.tail_pct(t, vdiff, base50, level50, times["t_off50"], TAIL_DELAY_S, TAIL_WIDTH_S)
+
     # DEVICE STRESS
     devices = netlist.parse_listing(log)
     if not devices.npn:
@@ -45,6 +53,7 @@ def measure(folder):
     return {
         "level_mv": level50 * 1e3,
         "overshoot_pct": overshoot,
+        "tail_pct": tail50,
         "level5_mv": level5 * 1e3,
         "gain_ratio_db": 20 * math.log10(ratio),
         "vce_max_v": vce_max,
