@@ -95,6 +95,79 @@ Active-feedback loops have no unity crossing
    (0.95 at typical), and its row asks for 0.76, the distance of a unity
    crossing with 45 degrees of margin.
 
+Pulse response
+--------------
+
+Pulse top rises and a tail of 2 mV follows
+   On the ``pulse`` deck (typical corner, 0.8 nH, schematic) the 50 uA
+   pulse top rose from 176.9 to 179.2 mV between 1.15 and 1.5 ns. After the
+   falling edge 2.0 mV (1.1% of the level) remained at 0.5 ns and 1.2 mV
+   at 2 ns, decaying over several nanoseconds. The same shape was seen at
+   every corner. We located it by rerunning that deck with the npn13G2
+   self-heating switched off (``selft=0`` on the instances) in one block at
+   a time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Self-heating off in
+        - Output 0.5 ns after the pulse (mV)
+      * - none
+        - 2.03
+      * - every block
+        - 0.23
+      * - post_amp, stage 1
+        - 1.97
+      * - post_amp, stage 2
+        - 1.48
+      * - post_amp, stage 3 pair (xq3p, xq3n)
+        - 1.32
+      * - out_buffer
+        - 1.56
+      * - tia_pair
+        - 1.99
+      * - bias
+        - 2.04
+
+   With self-heating off everywhere, the top is flat within 0.11 mV from
+   1.3 ns on, and 2 ns after the pulse the output is 0.17 mV below its
+   baseline instead of 1.2 mV above it. The npn13G2 thermal network has a time constant near 5 ns
+   (rth times cth of the model card, 4.9 ns at Nx=1 and 5.3 ns at Nx=6),
+   which matches the decay. The devices with the largest signal power are
+   the stage 2 and 3 pairs and the buffer followers, whose power changes
+   with the signal current at 1.2 V or more of Vce. Their Vbe then drifts
+   with temperature, so the gain rises by about 1.3% over the thermal time
+   constant. Probes of the same deck run to 12 ns (with and without
+   self-heating) show no slow part before stage 2: the TIA difference
+   tout - tref stays within 0.03 mV of its baseline up to 2 ns after the
+   pulse, VBN moves by 0.07 mV, and VTIA dips 2 mV
+   in common mode, which cancels between the cores. Neither the emitter
+   capacitor xce2, nor the rsil and rppd load split, nor the follower
+   coupling leaves a doublet that shows at the stage 2 output (0.03 mV
+   0.5 ns after the pulse without self-heating).
+
+   The tail is the self-heating of the kit's device and was left as it is.
+   A stage whose Vce equals the drop across its load and emitter resistor
+   would cancel the power change to first order. Such a change of stages 2
+   and 3 and the buffer has not been tried.
+
+   Two smaller parts remain without self-heating. The offset loop, a high
+   pass near 5 MHz, pulls the output below its baseline after every pulse
+   (-0.65 mV at 5 ns and -2.1 mV at 12 ns). A fast part of 0.46 mV at
+   1.7 ns decays with the 0.75 ns of the loop's sense filters on OUTP and
+   OUTN.
+
+   The deck now prints tail_pct, the mean of the differential output over
+   200 ps centred 2 ns after the 50 uA pulse ends, in % of the 50 uA level.
+   The 5 uA pulse moved from 3.0 to 4.0 ns so that it stays clear of that
+   window. tail_pct is a printed figure without a row, because the
+   specification sets no limit on the tail. It reads 0.68% at typical,
+   0.58% at ss_hot, 0.71% at ss_cold, 0.79% at ff_cold and 0.71% at ff_hot,
+   the same within 0.001% for 0.72, 0.8 and 0.88 nH (``pulse`` deck,
+   schematic). The circuit is unchanged, so these are the figures before
+   and after. Moving the 5 uA pulse changed the linearity figure by
+   0.003 dB at typical, and every row of the deck is still met.
+
 Offset loop operating point
 ---------------------------
 
