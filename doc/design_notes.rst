@@ -131,17 +131,17 @@ Pulse top rises and a tail of 2 mV follows
 
    With self-heating off everywhere, the top is flat within 0.11 mV from
    1.3 ns on, and 2 ns after the pulse the output is 0.17 mV below its
-   baseline instead of 1.2 mV above it. The npn13G2 thermal network has a time constant near 5 ns
-   (rth times cth of the model card, 4.9 ns at Nx=1 and 5.3 ns at Nx=6),
-   which matches the decay. The devices with the largest signal power are
+   baseline instead of 1.2 mV above it. The npn13G2 thermal network has a
+   time constant near 5 ns (rth times cth of the model card, 4.9 ns at
+   Nx=1 and 5.3 ns at Nx=6), which matches the decay. The devices with the largest signal power are
    the stage 2 and 3 pairs and the buffer followers, whose power changes
    with the signal current at 1.2 V or more of Vce. Their Vbe then drifts
-   with temperature, so the gain rises by about 1.3% over the thermal time
+   with temperature, so the gain rises by about 1% over the thermal time
    constant. Probes of the same deck run to 12 ns (with and without
    self-heating) show no slow part before stage 2: the TIA difference
    tout - tref stays within 0.03 mV of its baseline up to 2 ns after the
-   pulse, VBN moves by 0.07 mV, and VTIA dips 2 mV
-   in common mode, which cancels between the cores. Neither the emitter
+   pulse, VBN moves by 0.07 mV, and VTIA dips 2 mV in common mode, which
+   cancels between the cores. Neither the emitter
    capacitor xce2, nor the rsil and rppd load split, nor the follower
    coupling leaves a doublet that shows at the stage 2 output (0.03 mV
    0.5 ns after the pulse without self-heating).
@@ -153,9 +153,10 @@ Pulse top rises and a tail of 2 mV follows
 
    Two smaller parts remain without self-heating. The offset loop, a high
    pass near 5 MHz, pulls the output below its baseline after every pulse
-   (-0.65 mV at 5 ns and -2.1 mV at 12 ns). A fast part of 0.46 mV at
-   1.7 ns decays with the 0.75 ns of the loop's sense filters on OUTP and
-   OUTN.
+   (-0.65 mV 3.5 ns and -2.1 mV 10.5 ns after the falling edge). A fast
+   part of 0.46 mV 0.2 ns after the edge falls to 0.12 mV at 1 ns. Its
+   source was not traced; the post amplifier output carries only 0.09 mV
+   of it, so it enters at the buffer or its loads.
 
    The deck now prints tail_pct, the mean of the differential output over
    200 ps centred 2 ns after the 50 uA pulse ends, in % of the 50 uA level.
