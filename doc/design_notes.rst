@@ -194,6 +194,52 @@ Operating point at ss_cold reached only by the transient fallback
    1 m length upset the operating point of the ``dc_loop`` deck at ss_cold
    in the same way; they are now opened by their multiplier (m=1e-6).
 
+Operating point at ff_cold reached only by the transient fallback
+   At ff_cold the ac, noise, tia_loop and post_amp_loop decks found their
+   operating point only through ngspice's transient fallback, after gmin
+   and source stepping failed. Every cold run first prints "The temperature
+   limiting function received NaN" from the npn13G2 thermal network, at
+   tt as well, and the question is whether a stepping method still
+   converges after it. With the self-heating of every npn13G2 switched off
+   (``selft=0``), the ac deck at ff_cold converges by dynamic gmin stepping
+   and prints no NaN. With the self-heating off in the post amplifier alone
+   it also converges, and within the post amplifier the stage 1 cascodes
+   (xq1cp, xq1cn, bases on VDD) are enough.
+
+   We tried these options on the ac, noise, tia_loop and post_amp_loop
+   decks at ff_cold, on top of ``method=gear reltol=1e-4 rshunt=1e12``:
+   ``itl1=1000``, ``noopiter``, ``gmin=1e-10``, ``gminsteps=100``,
+   ``gminfactor=2`` and ``gminfactor=3``, and a ``.nodeset`` of the bias,
+   TIA, post amplifier and output nodes. Each reached some decks by source
+   stepping and left others on the fallback. A 100 ohm rppd from VDD to the
+   bases of the stage 1 cascodes made every operating-point deck
+   (ac, noise, pulse, tia_loop, dc_loop, vtia_loop, post_amp_loop) converge
+   by dynamic gmin stepping at ff_cold and ss_cold_high_vdd. It moved the
+   fallback to other corners, though: one of the four operating points of
+   tia_loop and one of the two of vtia_loop at ss_cold, and one of the six
+   of post_amp_loop at hbt_slow_res_low_cold, all of which converged by
+   dynamic gmin stepping without it. It was not kept.
+
+   Every operating-point deck was run at the four cold corners on the
+   circuit as it stands (schematic, ``signoff sim``). The fallback is used
+   by ac, noise, tia_loop (three of four points) and post_amp_loop (one of
+   six) at ff_cold, and by vtia_loop (one of two) at hbt_slow_res_low_cold.
+   Every other run converges by gmin or source stepping: pulse, dc_loop
+   and vtia_loop at ff_cold, all seven decks at ss_cold and
+   ss_cold_high_vdd, and the rest at hbt_slow_res_low_cold.
+
+   The fallback's result is the settled state in every case that we
+   compared. At ff_cold the transient fallback and source stepping of the
+   same ac deck give vint of 1.3360903 and 1.3360905 V and an output
+   difference of -113.74 uV against -113.76 uV. At ss_cold (tia_loop and
+   vtia_loop) and at hbt_slow_res_low_cold (post_amp_loop), the fallback
+   and the directly converged points agree within 0.4 uV on vint and
+   0.03 uV on OUTP - OUTN. The fallback runs 10 us, a few hundred times the
+   offset loop's and the thermal network's time constants. These checks
+   were run by hand on copies of the decks, and no bench prints them yet.
+   The operating point at the cold corners therefore stays open, with the
+   check against a ramped transient as the next step.
+
 Bias and VTIA regulator
 -----------------------
 
