@@ -231,9 +231,10 @@ Operating point at ff_cold reached only by the transient fallback
    The fallback's result is the settled state in every case that we
    compared. At ff_cold the transient fallback and source stepping of the
    same ac deck give vint of 1.3360903 and 1.3360905 V and an output
-   difference of -113.74 uV against -113.76 uV. At ss_cold (tia_loop and
-   vtia_loop) and at hbt_slow_res_low_cold (post_amp_loop), the fallback
-   and the directly converged points agree within 0.4 uV on vint and
+   difference of -113.74 uV against -113.76 uV. With the cascode resistor
+   in place, at ss_cold (tia_loop and vtia_loop) and at
+   hbt_slow_res_low_cold (post_amp_loop), the fallback and the directly
+   converged points of the same deck and circuit agree within 0.4 uV on vint and
    0.03 uV on OUTP - OUTN. The fallback runs 10 us, a few hundred times the
    offset loop's and the thermal network's time constants. These checks
    were run by hand on copies of the decks, and no bench prints them yet.
