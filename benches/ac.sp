@@ -10,10 +10,12 @@ vdd vdd 0 {vdd}
 ipd 0 pd dc 0 ac 1
 
 .control
+set vint = xdut.xch.xloop.vint
 set wr_singlescale
 set wr_vecnames
 ac dec 50 10k 30g
 let zt = v(outp) - v(outn)
 wrdata ac.txt zt
 .endc
+.include op_check.sp
 .end

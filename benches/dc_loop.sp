@@ -19,6 +19,7 @@ vsense xl xdut.xch.xloop.vctl dc 0
 iinj 0 xl dc 0 ac 0
 
 .control
+set vint = xdut.xch.xloop.vint
 set wr_singlescale
 set wr_vecnames
 alter @n.xdut.xch.xloop.xrg.nr1[m]=1e-6
@@ -37,4 +38,5 @@ let ti = (1 - i_l)/i_l
 let t = (tv*ti - 1)/(tv + ti + 2)
 wrdata loop.txt t
 .endc
+.include op_check.sp
 .end

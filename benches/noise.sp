@@ -10,9 +10,11 @@ vdd vdd 0 {vdd}
 ipd 0 pd dc 0 ac 1
 
 .control
+set vint = xdut.xch.xloop.vint
 noise v(outp, outn) ipd dec 50 10meg 6g
 setplot noise2
 let in_rms_ua = inoise_total * 1e6
 print in_rms_ua
 .endc
+.include op_check.sp
 .end

@@ -34,6 +34,7 @@ vs3n x3n xdut.xch.xpost.f3n dc 0
 ii3n 0 x3n dc 0 ac 0
 
 .control
+set vint = xdut.xch.xloop.vint
 set wr_singlescale
 set wr_vecnames
 alter @n.xdut.xch.xpost.xbk1p.nr1[m]=1e-6
@@ -102,4 +103,5 @@ let ti_3 = (1 - ac6.i_3)/ac6.i_3
 let t_stage3 = (tv_3*ti_3 - 1)/(tv_3 + ti_3 + 2)
 wrdata loop.txt t_stage1 t_stage2 t_stage3
 .endc
+.include op_check.sp
 .end

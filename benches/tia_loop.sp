@@ -20,6 +20,7 @@ vxd xd din dc 0
 iid 0 xd dc 0 ac 0
 
 .control
+set vint = xdut.xloop.vint
 set wr_singlescale
 set wr_vecnames
 
@@ -51,4 +52,5 @@ let ti_d = (1 - i_d)/i_d
 let t_dummy = (tv_d*ti_d - 1)/(tv_d + ti_d + 2)
 wrdata loop.txt t_main t_dummy
 .endc
+.include op_check.sp
 .end

@@ -18,6 +18,7 @@ vsense xg xdut.xch.xbias.pgate dc 0
 iinj 0 xg dc 0 ac 0
 
 .control
+set vint = xdut.xch.xloop.vint
 set wr_singlescale
 set wr_vecnames
 alter @n.xdut.xch.xbias.xrbreak.nr1[m]=1e-6
@@ -36,4 +37,5 @@ let ti = (1 - i_g)/i_g
 let t = (tv*ti - 1)/(tv + ti + 2)
 wrdata loop.txt t
 .endc
+.include op_check.sp
 .end
