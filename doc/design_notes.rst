@@ -234,12 +234,24 @@ Operating point at ff_cold reached only by the transient fallback
    difference of -113.74 uV against -113.76 uV. With the cascode resistor
    in place, at ss_cold (tia_loop and vtia_loop) and at
    hbt_slow_res_low_cold (post_amp_loop), the fallback and the directly
-   converged points of the same deck and circuit agree within 0.4 uV on vint and
-   0.03 uV on OUTP - OUTN. The fallback runs 10 us, a few hundred times the
-   offset loop's and the thermal network's time constants. These checks
-   were run by hand on copies of the decks, and no bench prints them yet.
-   The operating point at the cold corners therefore stays open, with the
-   check against a ramped transient as the next step.
+   converged points of the same deck and circuit agree within 0.4 uV on
+   vint and 0.03 uV on OUTP - OUTN. The fallback runs 10 us, a few hundred
+   times the offset loop's and the thermal network's time constants.
+
+   Every operating-point deck (ac, noise, tia_loop, dc_loop, vtia_loop and
+   post_amp_loop) now includes ``benches/op_check.sp``. After its own
+   analyses it repeats the operating point, then ramps VDD from zero over
+   2 us on the same netlist, and prints op_error_mv, the larger of the
+   output and integrator differences between the two. The project rows
+   op_ac to op_post_amp_loop, and their crossing twins, hold it below
+   0.1 mV at every corner. The ramp is applied by ``alter`` on the vdd
+   source inside that check. A first version gave vdd a PWL ramp in the
+   deck itself, and the tia_loop deck at ff_cold then read op_error_mv of
+   1127 mV: the transient fallback evaluates the sources at time zero, so
+   it solved the channel at zero supply (IREF 1.6 uV, VTIA 47 mV). At
+   ff_cold and ss_cold with 0.72 nH the six decks now agree within 0.6 uV
+   (``signoff sim``, schematic TIA pair, on the circuits of the commit that
+   added the check).
 
 Bias and VTIA regulator
 -----------------------
