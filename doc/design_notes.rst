@@ -250,7 +250,7 @@ Operating point at ff_cold reached only by the transient fallback
    1127 mV: the transient fallback evaluates the sources at time zero, so
    it solved the channel at zero supply (IREF 1.6 uV, VTIA 47 mV). At
    ff_cold and ss_cold with 0.72 nH the six decks now agree within 0.6 uV
-   (``signoff sim``, schematic TIA pair, on the circuits of the commit that
+   (``signoff sim``, extracted TIA pair, on the circuits of the commit that
    added the check).
 
 Bias and VTIA regulator
