@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it. A second review of the plan added three cases (S1 to S3). The
-table keeps each case that held, with the fix adopted and the bench or row
-that covers it. Rows named here are those of the sign-off configurations
+sign-off runs of the first whole channel (commit 34815f9, schematic, every
+corner) were then read with their waveforms, which gave cases C1 to C5.
+Closing the corners added the crossing cases X1 to X4, and the plan for the
+drawn TIA pair was reviewed for cases L1 to L5. The table keeps each case
+that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
 .. list-table::
@@ -113,3 +116,123 @@ in ``signoff/``; "design bench" means a make target with no row.
        resistors, in differential mode) with the row post_amp_margin, at
        every corner. The stage loops stay below unity gain, so that row
        holds the least distance of T from -1.
+   * - C1
+     - Peaking was searched only above the 100 MHz reference, so the
+       offset loop's hump went unjudged: the transimpedance rose 0.5 to
+       0.9 dB above its 100 MHz level between 11 and 19 MHz at every
+       corner, the largest gain in the band. The loop was second order,
+       because the sense filters (47 MHz) and the PMOS mirror of the
+       transconductor (near 20 MHz) sat too close to its crossover.
+     - medium
+     - The peaking search covers the whole sweep. The sense filters are
+       2 kohm with the gate capacitance alone (near 150 MHz), the mirror
+       devices are l=2u, and the integrator is 7.5 pF.
+     - rows peaking and peaking_cross; known-answer tests of a hump below
+       the reference, with humps below and above it in both orders.
+   * - C2
+     - At ff_cold the ac, noise, tia_loop and post_amp_loop decks reach
+       their operating point only through ngspice's transient fallback,
+       after the npn13G2 thermal network receives NaN in gmin stepping.
+     - medium
+     - Not made to converge directly: options, node sets and a resistor on
+       the stage 1 cascode bases each moved the fallback to other decks
+       or corners. Every operating-point deck compares its operating point
+       with the state that it settles to after a supply ramp.
+     - rows op_ac, op_noise, op_tia_loop, op_dc_loop, op_vtia_loop and
+       op_post_amp_loop (at most 0.1 mV), with their crossing twins.
+   * - C3
+     - The offset loop's margin and cut-off came only from .ac, whose
+       linearized HBT self-heating reads the post amplifier gain 25% low
+       below 100 MHz; a step of DC photocurrent showed the loop about twice
+       as fast as .ac said.
+     - medium
+     - A transient bench steps the DC photocurrent by 5 uA and fits the
+       decay of the output; the integrator was sized on it.
+     - ``dc_loop_step`` bench, rows dc_loop_cutoff (2.5 to 10 MHz) and
+       dc_loop_undershoot (at most 8.7%), and their crossing twins.
+   * - C4
+     - The 50 uA pulse top rose about 1.5% over its last 350 ps, and a
+       tail of about 2 mV decayed over several nanoseconds after it.
+     - low
+     - Traced by simulation to the self-heating of the post amplifier's
+       stage 2 and 3 pairs and the buffer followers (thermal time constant
+       near 5 ns), not to a pole-zero doublet, and left as the device's.
+     - ``pulse`` bench prints tail_pct, the output 2 ns after the pulse in
+       % of its level (no row; the specification sets no limit).
+   * - C5
+     - A process-id file was committed at the root of the repository.
+     - low
+     - Removed; ``*.pid`` is ignored.
+     - ``.gitignore``.
+   * - X1
+     - Fast and hot at the low supply (ff, 105 C, 2.375 V, every passive
+       at bcs): R_IN is near its lowest, so overshoot is high, while the
+       VTIA pass device and the correction pair (IN near 0.75 V at 105 C)
+       work from the lowest supply.
+     - medium
+     - None needed on the present circuits.
+     - configuration ``signoff/crossings.toml``, corner ff_hot_low_vdd:
+       every ``_cross`` row.
+   * - X2
+     - Slow and cold at the high supply (ss, -40 C, 2.625 V, every passive
+       at wcs), where Vbe is largest and the Vce rows come closest to
+       their limits.
+     - medium
+     - None needed on the present circuits.
+     - corner ss_cold_high_vdd: rows vce_max_cross, vce_highz_cross,
+       bw_cross and every other ``_cross`` row.
+   * - X3
+     - The crossings of S2 ran only the ac and pulse benches, so noise,
+       offset, the loops and start-up were never judged there.
+     - medium
+     - Every channel bench runs at the four crossings.
+     - rows noise_cross, offset_cross, tia_pm_cross, dc_loop_pm_cross,
+       dc_loop_cutoff_cross, dc_loop_undershoot_cross, vtia_pm_cross,
+       post_amp_margin_cross, startup_cross, startup_function_cross,
+       linearity_cross and the op rows, at every crossing.
+   * - X4
+     - Mismatch was sampled only at the five locked corners.
+     - medium
+     - The 16 fixed-seed offset samples run at the four crossings too.
+     - row offset_cross.
+   * - L1
+     - Extraction renames the parallel Q1 and Q2 halves, so the pulse
+       bench's list of low-impedance bases by instance name no longer
+       matched and the Vce rows would stop at every corner.
+     - high
+     - The TIA pair's npn13G2 are classified by base net (IN, DIN, TOUT,
+       TREF).
+     - a test on a listing with the extracted names; rows vce_max and
+       vce_highz on the extracted pair at every corner.
+   * - L2
+     - Estimated wire loads read as ideal elements to LVS, and a
+       configuration without them and without a layout would judge an
+       unwired core.
+     - medium
+     - The pair's loads were removed in the same change that gave it its
+       layout key in both channel configurations.
+     - lvs of ``signoff/tia_pair.toml``; every channel row on the
+       extracted pair.
+   * - L3
+     - A mismatch run of the pulse deck starts from an operating point
+       that survives only by source stepping at the cold corners.
+     - medium
+     - No mismatch row on the pulse deck; the offset deck, which starts
+       from a supply ramp, carries the samples at the crossings as well.
+     - rows offset and offset_cross.
+   * - L4
+     - Once the pair is simulated from its layout, a fault patched into
+       its schematic moves no simulation.
+     - medium
+     - The layout fault patches the layout script; the circuit fault that
+       must move a figure of the model goes into a block simulated from
+       its schematic.
+     - fault q1_half_on_dummy_input (lvs of ``signoff/tia_pair.toml``);
+       the model's fault is listed in ``signoff/pending``.
+   * - L5
+     - The plan's end state allowed fewer open rows than its own sections
+       left open.
+     - low
+     - Rows left unmet, with their figures, and the listed test miss may
+       stay open.
+     - ``signoff/pending``.
