@@ -2,7 +2,7 @@ CONFIG := signoff/colbond.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 VENV := build/venv
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
@@ -26,7 +26,7 @@ check: test signoff
 	@cat signoff/pending
 
 typical: setup layout
-	for bench in ac noise pulse offset tia_loop dc_loop vtia_loop post_amp_loop startup; do \
+	for bench in ac noise pulse offset tia_loop dc_loop dc_loop_step vtia_loop post_amp_loop startup; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -42,9 +42,10 @@ post-amp-block: setup layout
 
 wire-plot: setup layout
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
-	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, schematic (make wire-plot)"
+	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, extracted TIA pair (make wire-plot)"
 
 layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/tia_pair.py build/layout/tia_pair.gds
 
 layout-plot: layout
