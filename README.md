@@ -109,8 +109,8 @@ From `signoff run signoff/crossings.toml` (schematic, commit c86a3d0, 2026-12-20
 
 <!-- end of results -->
 
-The bond wire at work (typical corner, schematic, `make wire-plot` on the
-circuits of commit c86a3d0; the curve without a wire uses 1 pH):
+The bond wire at work (typical corner, extracted TIA pair, `make wire-plot`
+on the circuits of commit 6f658a2; the curve without a wire uses 1 pH):
 
 ![Transimpedance for several bond-wire inductances](doc/wire_sweep.png)
 
