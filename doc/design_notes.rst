@@ -444,8 +444,11 @@ TIA margin lost to the TOUT wiring
 Operating point at ff_cold by the transient fallback
    On the schematic, and on the first drawing, every ``tia_loop`` run at
    ff_cold found its operating point only after gmin and source stepping
-   failed. The present drawing converges without it. This depends on the
-   netlist and can return with any change of the pair.
+   failed. The present drawing converged without it until the offset loop
+   was reworked; since then the deck at ff_cold with 0.72 nH uses the
+   fallback again for all five of its operating points. The row
+   op_tia_loop holds that point to the state after a supply ramp (see
+   "Operating point at ff_cold reached only by the transient fallback").
 
 What the extraction moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,8 +494,11 @@ all five corners and wire lengths, ``signoff run`` of the pair's own
 configuration gives tia_pm from 52.7 to 57.6 degrees on the extracted
 pair.
 
-Overshoot was not measured on the extracted pair. The ``pulse`` deck stops
-there, because its list of low-impedance devices names the Q1 and Q2
-halves by instance, and the extraction merges the parallel halves into
-unnamed devices.
+The ``pulse`` deck stopped on the extracted pair at first, because its
+list of low-impedance devices named the Q1 and Q2 halves by instance, and
+the extraction renames the parallel halves (x7 to x16). The TIA pair's
+devices are now classified by base net. With the reworked offset loop, the
+overshoot with 0.88 nH is 8.93% extracted against 8.68% on the schematic at
+ff_cold, and 5.18% against 4.86% at ff_hot (``pulse`` deck, ``signoff
+sim`` with and without ``--schematic``, commit 1a5c777).
 
