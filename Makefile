@@ -31,7 +31,7 @@ typical: setup layout
 	done
 
 results: signoff
-	python doc/results_table.py README.md "tia_pair extracted, the other blocks schematic, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+	python doc/results_table.py README.md "commit $$(git rev-parse --short HEAD), $$(date +%F)" \
 		$(foreach config,$(CONFIGS),$(config):build/signoff/$(basename $(notdir $(config)))/spec)
 
 tia-block: setup layout

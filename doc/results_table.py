@@ -23,6 +23,20 @@ def rows(config_path):
     return found + config.get("spec", [])
 
 
+def netlist_label(config_path):
+    """Which netlist every figure of a configuration comes from: its drawn cells are extracted."""
+    config = tomllib.loads(Path(config_path).read_text())
+    library = config.get("library", {})
+    own = {entry["name"]: entry.get("layout") for entry in config.get("cell", [])}
+    cells = list(dict.fromkeys([*library.get("cells", []), *own]))
+    drawn = [cell for cell in cells if (own[cell] if own.get(cell) is not None else library.get("layout"))]
+    if not drawn:
+        return "schematic"
+    if drawn == cells:
+        return "extracted"
+    return f"extracted {', '.join(drawn)}, other blocks schematic"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -48,12 +62,13 @@ def table(config_path, folder):
     values = {}
     with open(folder / "values.csv", newline="") as handle:
         for entry in csv.DictReader(handle):
-            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
     status = {}
     for line in (folder / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         status[cells[0]] = cells[-1]
 
+    netlist = netlist_label(config_path)
     lines = ["| Row | Limit | Unit | Typical | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows(config_path):
         points = values.get(row["name"])
@@ -61,11 +76,11 @@ def table(config_path, folder):
         if state is None:
             raise SystemExit(f"{folder}: the run's table has no row '{row['about']}'")
         if not points:
-            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | | {state} |")
+            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | {netlist} | {state} |")
             continue
         typical = [point for point in points if point[0].split()[0] == "tt"]
         typical_text = f"{worst(row, typical)[1]:.4g}" if typical else ""
-        where, value, netlist = worst(row, points)
+        where, value = worst(row, points)
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {where} | {netlist} | {state} |")
     return lines
 

@@ -35,12 +35,27 @@ def test_readme_without_markers_fails(tmp_path):
         results_table.main(tmp_path / "README.md", "none")
 
 
+ROW = '[[spec]]\nname = "zt"\nfigure = "ac.zt_dbohm"\nmin = 66\nunit = "dBohm"\nabout = "Transimpedance"\n'
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_table_names_the_netlist_of_the_worst_point(tmp_path, order):
-    (tmp_path / "config.toml").write_text('[[spec]]\nname = "zt"\nfigure = "ac.zt_dbohm"\nmin = 66\nunit = "dBohm"\n'
-                                          'about = "Transimpedance"\n')
-    entries = ["zt,tt lbw=0.8n,71.1,dBohm,extracted", "zt,ss_cold lbw=0.72n,68.2,dBohm,schematic"][::order]
+def test_table_picks_the_worst_point(tmp_path, order):
+    (tmp_path / "config.toml").write_text(ROW)
+    entries = ["zt,tt lbw=0.8n,71.1,dBohm,schematic", "zt,ss_cold lbw=0.72n,68.2,dBohm,schematic"][::order]
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(entries) + "\n")
     (tmp_path / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n| Transimpedance | at least 66 | met |\n")
     lines = results_table.table(tmp_path / "config.toml", tmp_path)
     assert lines[2] == "| zt | at least 66 | dBohm | 71.1 | 68.2 | ss_cold lbw=0.72n | schematic | met |"
+
+
+@pytest.mark.parametrize("text, label", [
+    ('[library]\ncells = ["tia_pair", "bias"]\nschematic = "cells/{cell}.sp"\n', "schematic"),
+    ('[library]\ncells = ["tia_pair", "bias"]\n[[cell]]\nname = "tia_pair"\nlayout = "build/tia_pair.gds"\n',
+     "extracted tia_pair, other blocks schematic"),
+    ('[library]\ncells = ["tia_pair", "bias"]\nlayout = "build/{cell}.gds"\n[[cell]]\nname = "bias"\nlayout = ""\n',
+     "extracted tia_pair, other blocks schematic"),
+    ('[library]\ncells = ["tia_pair"]\nlayout = "build/{cell}.gds"\n', "extracted"),
+])
+def test_netlist_label(tmp_path, text, label):
+    (tmp_path / "config.toml").write_text(text)
+    assert results_table.netlist_label(tmp_path / "config.toml") == label
