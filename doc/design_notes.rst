@@ -165,9 +165,13 @@ Pulse top rises and a tail of 2 mV follows
    specification sets no limit on the tail. It reads 0.68% at typical,
    0.58% at ss_hot, 0.71% at ss_cold, 0.79% at ff_cold and 0.71% at ff_hot,
    the same within 0.001% for 0.72, 0.8 and 0.88 nH (``pulse`` deck,
-   schematic). The circuit is unchanged, so these are the figures before
-   and after. Moving the 5 uA pulse changed the linearity figure by
-   0.003 dB at typical, and every row of the deck is still met.
+   schematic, commit a319aa8, before the offset loop rework). The circuit
+   is unchanged, so these are the figures before and after. Moving the
+   5 uA pulse changed the linearity figure by 0.003 dB at typical, and
+   every row of the deck is still met. With the reworked offset loop and
+   the extracted TIA pair, tail_pct reads 0.55% at typical and from 0.55%
+   (ff_cold) to 0.68% (ff_hot) over the corners (sign-off run of commit
+   768d735).
 
 Offset loop operating point
 ---------------------------
@@ -250,8 +254,7 @@ Operating point at ff_cold reached only by the transient fallback
    1127 mV: the transient fallback evaluates the sources at time zero, so
    it solved the channel at zero supply (IREF 1.6 uV, VTIA 47 mV). At
    ff_cold and ss_cold with 0.72 nH the six decks now agree within 0.6 uV
-   (``signoff sim``, extracted TIA pair, on the circuits of the commit that
-   added the check).
+   (``signoff sim``, extracted TIA pair, commit a5daf36).
 
 Bias and VTIA regulator
 -----------------------
@@ -341,7 +344,8 @@ Low-frequency hump of 0.9 dB near 18 MHz
    the reference by 0.13 to 0.31 dB over the 1 GHz level and makes zt read
    higher and bw lower by that much. We judged the design on the largest
    level below 1 GHz against the 1 GHz level, which is at most 0.46 dB at
-   every corner and crossing (``ac`` deck, 0.72 nH, schematic).
+   every corner and crossing (``ac`` deck, 0.72 nH, schematic, commit
+   a882bcd).
 
 Offset loop faster in transient than in .ac
    The ``dc_loop_step`` deck steps the DC photocurrent by 5 uA and fits the
@@ -353,8 +357,8 @@ Offset loop faster in transient than in .ac
    A two-pole loop with 60 degrees of margin undershoots 8.8%, so the
    undershoot row holds 8.7%.
 
-   With the loop as it now stands (schematic, 0.8 nH for the step and loop
-   decks, worst wire for the ``ac`` deck):
+   With the loop as it now stands (schematic, commit a882bcd, 0.8 nH for
+   the step and loop decks, worst wire for the ``ac`` deck):
 
    .. list-table::
       :header-rows: 1
@@ -454,8 +458,8 @@ What the extraction moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each pair of figures below comes from ``signoff sim signoff/colbond.toml``
-on the same circuits, once on the extracted pair and once with
-``--schematic``. The schematic no longer carries the estimated wire loads
+on the circuits of commit 02a1868, before the offset loop rework, once on
+the extracted pair and once with ``--schematic``. The schematic no longer carries the estimated wire loads
 inside the pair, so it shows the drawn cell's whole effect. Core figures are
 at zero DC photocurrent (``tia_block`` deck). Phase margin, bandwidth and
 peaking are the worst over 0.72, 0.8 and 0.88 nH, with the wire length of
