@@ -355,9 +355,24 @@ def test_vce_stress_by_base_net(order):
         stress.vce_stress(npns, NODES, ["bases in"])
 
 
+# The TIA pair's npn13G2 as the pulse deck lists them on the extracted pair
+# (typical corner, 0.8 nH); extraction renames the parallel halves x7 to x16.
+EXTRACTED_LISTING = """\
+  1471 : q.xdut.xch.xtia.x10.qnpn13g2 xdut.xch.vtia xdut.xch.tout xdut.xch.xtia.m_e2 xdut.xch.xtia.x10.s1 xdut.xch.xtia.x10.t xdut.xch.xtia.x10:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x11.qnpn13g2 xdut.xch.xtia.d_c1 xdut.din 0 xdut.xch.xtia.x11.s1 xdut.xch.xtia.x11.t xdut.xch.xtia.x11:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x12.qnpn13g2 xdut.xch.xtia.d_c1 xdut.din 0 xdut.xch.xtia.x12.s1 xdut.xch.xtia.x12.t xdut.xch.xtia.x12:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x15.qnpn13g2 xdut.xch.xtia.m_c1 in 0 xdut.xch.xtia.x15.s1 xdut.xch.xtia.x15.t xdut.xch.xtia.x15:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x16.qnpn13g2 xdut.xch.xtia.m_c1 in 0 xdut.xch.xtia.x16.s1 xdut.xch.xtia.x16.t xdut.xch.xtia.x16:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x7.qnpn13g2 xdut.xch.vtia xdut.xch.tref xdut.xch.xtia.d_e2 xdut.xch.xtia.x7.s1 xdut.xch.xtia.x7.t xdut.xch.xtia.x7:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x8.qnpn13g2 xdut.xch.vtia xdut.xch.tref xdut.xch.xtia.d_e2 xdut.xch.xtia.x8.s1 xdut.xch.xtia.x8.t xdut.xch.xtia.x8:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.x9.qnpn13g2 xdut.xch.vtia xdut.xch.tout xdut.xch.xtia.m_e2 xdut.xch.xtia.x9.s1 xdut.xch.xtia.x9.t xdut.xch.xtia.x9:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.xd1c.qnpn13g2 xdut.xch.tref xdut.xch.vcas xdut.xch.xtia.d_c1 xdut.xch.xtia.xd1c.s1 xdut.xch.xtia.xd1c.t xdut.xch.xtia.xd1c:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+  1471 : q.xdut.xch.xtia.xq1c.qnpn13g2 xdut.xch.tout xdut.xch.vcas xdut.xch.xtia.m_c1 xdut.xch.xtia.xq1c.s1 xdut.xch.xtia.xq1c.t xdut.xch.xtia.xq1c:npn13g2_nx_vbic dtemp=    0.000000000000000e+00     m=1
+"""
+
+
 def test_extracted_tia_pair_classified_by_base_net():
-    # extraction renames the parallel Q1 and Q2 halves (x7 to x16) and keeps the cascodes' names
-    npns = netlist.parse_listing((ROOT / "tests" / "cases" / "listing_extracted_tia_pair.txt").read_text()).npn
+    npns = netlist.parse_listing(EXTRACTED_LISTING).npn
     bases = [entry for entry in read_list(ROOT / "benches" / "npn_lowz.txt") if entry.startswith("base ")]
     low = stress.low_impedance_paths(npns, bases)
     assert len(npns) == 10
