@@ -498,6 +498,13 @@ all five corners and wire lengths, ``signoff run`` of the pair's own
 configuration gives tia_pm from 52.7 to 57.6 degrees on the extracted
 pair.
 
+The extracted netlist puts each rppd body on a floating net of its own,
+with about 1 fF to VSS for each R_F and up to 0.1 fF to the wires that
+cross it. The kit's rppd model already carries the body capacitance to the
+substrate (ca and cp of its model card, near 1 fF for a 2u by 4u R_F), so
+that capacitance is not counted twice, and the small couplings to the
+crossing wires act only through the floating body.
+
 The ``pulse`` deck stopped on the extracted pair at first, because its
 list of low-impedance devices named the Q1 and Q2 halves by instance, and
 the extraction renames the parallel halves (x7 to x16). The TIA pair's
