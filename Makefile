@@ -5,7 +5,7 @@ VENV := build/venv
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
+.PHONY: setup test model signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
 
 setup: $(VENV)/.done
 
@@ -18,14 +18,20 @@ $(VENV)/.done: requirements.txt
 test: setup
 	python -m pytest -q tests
 
-signoff: setup layout
+model: build/model/colbond_rx.osdi
+
+build/model/colbond_rx.osdi: model/colbond_rx.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+signoff: setup layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-typical: setup layout
+typical: setup layout model
 	for bench in ac noise pulse offset tia_loop dc_loop dc_loop_step vtia_loop post_amp_loop startup; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -34,13 +40,13 @@ results: signoff
 	python doc/results_table.py README.md "commit $$(git rev-parse --short HEAD), $$(date +%F)" \
 		$(foreach config,$(CONFIGS),$(config):build/signoff/$(basename $(notdir $(config)))/spec)
 
-tia-block: setup layout
+tia-block: setup layout model
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)
 
-post-amp-block: setup layout
+post-amp-block: setup layout model
 	signoff sim $(CONFIG) post_amp_block --corner $(CORNER)
 
-wire-plot: setup layout
+wire-plot: setup layout model
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
 	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, extracted TIA pair (make wire-plot)"
 

@@ -11,7 +11,11 @@ ipd 0 pd dc 0 ac 1
 
 .control
 set vint = xdut.xch.xloop.vint
+set wr_singlescale
+set wr_vecnames
 noise v(outp, outn) ipd dec 50 10meg 6g
+setplot previous
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_rms_ua = inoise_total * 1e6
 print in_rms_ua

@@ -1,0 +1,51 @@
+Colbond block responses for the model fit
+.include fixture.sp
+.include ../cells/colbond_rx.sp
+
+* The channel biases every block. A test current drives IN with no
+* photodiode, so the ratios of node voltages give each block's own transfer
+* with its real load: the core from IN to the R_F return, the post amplifier
+* and buffer from that return to the output.
+xdut in outp outn iref vdd 0 colbond_rx
+vdd vdd 0 {vdd}
+itest 0 in dc 0 ac 1
+iout outn outp dc 0 ac 0
+
+.include model_pulses.sp
+
+.control
+set vint = xdut.xch.xloop.vint
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let vin0_v = v(in)
+let vcm_v = (v(outp) + v(outn))/2
+let viref_v = v(iref)
+let idd_ma = -i(vdd)*1e3
+print vin0_v vcm_v viref_v idd_ma
+
+* SMALL SIGNAL FROM IN
+ac dec 20 10k 100g
+let vfb = v(xdut.xch.xtia.m_e2)
+let vout = v(outp) - v(outn)
+wrdata blocks_ac.txt v(in) vfb vout
+
+* OUTPUT IMPEDANCE
+alter itest acmag = 0
+alter iout acmag = 1
+ac dec 10 100meg 30g
+let zout = v(outp) - v(outn)
+wrdata blocks_zout.txt zout
+alter iout acmag = 0
+alter itest acmag = 1
+
+* LARGE SIGNAL
+tran 2p 16n
+let vfb = v(xdut.xch.xtia.m_e2)
+let vout = v(outp) - v(outn)
+wrdata blocks_tran.txt vfb vout
+.endc
+.include op_check.sp
+.end

@@ -1,0 +1,190 @@
+import dataclasses
+
+import numpy as np
+from scipy import optimize
+
+from measure.errors import MeasureError, paired
+
+
+@dataclasses.dataclass(frozen=True)
+class PoleFit:
+    """h(f) = gain (1 + jf/z)... / ((1 + jf/p)... (1 + jf/(Q f0) - (f/f0)^2)...).
+
+    Poles, zeros and f0 are in Hz; pairs holds (f0, Q); a negative zero lies in the right half-plane.
+    """
+    gain: float
+    poles: tuple
+    pairs: tuple
+    zeros: tuple
+    error_db: float = 0.0  # largest magnitude error over the band
+    error_deg: float = 0.0  # largest phase error over the band
+
+    def response(self, f):
+        jf = 1j * np.asarray(f, dtype=float)
+        h = np.full(jf.shape, self.gain, dtype=complex)
+        for zero in self.zeros:
+            h *= 1 + jf / zero
+        for pole in self.poles:
+            h /= 1 + jf / pole
+        for f0, q in self.pairs:
+            h /= 1 + jf / (q * f0) + (jf / f0) ** 2
+        return h
+
+
+def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_error_deg=3.0):
+    """Fit real poles, pole pairs and real zeros to the response h(f) within band = (low, high) Hz.
+
+    The fit minimises log-magnitude and phase errors together. It fails when the
+    data are unfit for it or when its largest error exceeds either bound, so a
+    response of higher order than asked for is refused, not approximated.
+    """
+    f, h = paired(f, h, "response", complex)
+    if np.any(h == 0):
+        raise MeasureError("the response is exactly zero at some frequency")
+    if min(poles, pairs, zeros) < 0 or poles + pairs < 1:
+        raise MeasureError(f"a fit needs a pole or a pair, and no negative counts, not {poles}, {pairs} and {zeros}")
+    low, high = band if band else (f[0], f[-1])
+    if not (f[0] <= low < high <= f[-1]):
+        raise MeasureError(f"the band {low:.4g} to {high:.4g} Hz lies outside the sweep {f[0]:.4g} to {f[-1]:.4g} Hz")
+    inside = (f >= low) & (f <= high)
+    f, h = f[inside], h[inside]
+    count = 1 + poles + 2 * pairs + zeros
+    if f.size < 2 * count:
+        raise MeasureError(f"{f.size} points in the band are too few for {count} parameters")
+
+    # The gain's sign is the one that starts the phase nearest the data.
+    sign = 1.0 if h[0].real >= 0 else -1.0
+    scale = np.sqrt(low * high)
+
+    # x: log gain, log poles, (log f0, log Q) of each pair, and each zero as scale/zero,
+    # so that a zero far away sits near 0 rather than near infinity.
+    def unpack(x):
+        pole_hz = tuple(scale * np.exp(x[1:1 + poles]))
+        pair = x[1 + poles:1 + poles + 2 * pairs].reshape(-1, 2)
+        pair_hz = tuple((scale * np.exp(a), np.exp(b)) for a, b in pair)
+        zero_hz = tuple(scale / r if r else np.inf for r in x[1 + poles + 2 * pairs:])
+        return PoleFit(sign * np.exp(x[0]), pole_hz, pair_hz, zero_hz)
+
+    def residual(x):
+        jf = 1j * f / scale
+        model = np.full(f.shape, sign * np.exp(x[0]), dtype=complex)
+        for r in x[1 + poles + 2 * pairs:]:
+            model *= 1 + jf * r
+        for a in x[1:1 + poles]:
+            model /= 1 + jf / np.exp(a)
+        for a, b in x[1 + poles:1 + poles + 2 * pairs].reshape(-1, 2):
+            model /= 1 + jf / (np.exp(a) * np.exp(b)) + (jf / np.exp(a)) ** 2
+        ratio = model / h
+        return np.r_[np.log(np.abs(ratio)), np.angle(ratio)]
+
+    best = None
+    for start in _starts(low, high, scale, poles, pairs, zeros, np.abs(h[0])):
+        try:
+            result = optimize.least_squares(residual, start, method="lm", max_nfev=4000 * len(start))
+        except (ValueError, FloatingPointError):
+            continue
+        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasureError("the pole fit did not converge from any start")
+
+    fit = unpack(best.x)
+    ratio = fit.response(f) / h
+    error_db = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
+    error_deg = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+    if error_db > max_error_db or error_deg > max_error_deg:
+        raise MeasureError(
+            f"{poles} poles, {pairs} pairs and {zeros} zeros miss the response by up to {error_db:.3g} dB and "
+            f"{error_deg:.3g} deg between {low:.4g} and {high:.4g} Hz (allowed {max_error_db:g} dB, {max_error_deg:g} deg)")
+    return dataclasses.replace(fit, poles=tuple(sorted(fit.poles)), error_db=error_db, error_deg=error_deg)
+
+
+def _starts(low, high, scale, poles, pairs, zeros, level):
+    """Poles and pairs spread over the band and beyond its top; zeros far away or near its top, either side."""
+    starts = []
+    for top in (high, 3 * high):
+        spread = np.log(np.geomspace(max(low, high / 30), top, poles + pairs) / scale)
+        for q in (0.7, 1.5):
+            for zero in ([0.0] if not zeros else (0.05, -0.05, 0.5, -0.5)):
+                pair = np.ravel([(a, np.log(q)) for a in spread[poles:]])
+                starts.append(np.r_[np.log(level), spread[:poles], pair, np.full(zeros, zero)])
+    return starts
+
+
+def fit_input(f, y_in, h, band, max_error=0.02):
+    """(R_F, C_IN, r_b) of a shunt-feedback input within band.
+
+    y_in = (1 - h)/R_F + j w C_IN/(1 + j w C_IN r_b), where h is the gain from the input
+    to the feedback-resistor return and r_b the base resistance in series with C_IN.
+    The fit fails when it misses y_in by more than max_error of its magnitude anywhere
+    in the band.
+    """
+    f, y_in = paired(f, y_in, "input admittance", complex)
+    f, h = paired(f, h, "core gain", complex)
+    inside = (f >= band[0]) & (f <= band[1])
+    if inside.sum() < 4:
+        raise MeasureError(f"fewer than four points between {band[0]:.4g} and {band[1]:.4g} Hz")
+    w, y_in, h = 2 * np.pi * f[inside], y_in[inside], h[inside]
+
+    def admittance(x):
+        conductance, capacitance, r_b = x[0] * 1e-3, x[1] * 1e-15, x[2]
+        return conductance * (1 - h) + 1j * w * capacitance / (1 + 1j * w * capacitance * r_b)
+
+    def residual(x):
+        miss = (admittance(x) - y_in) / np.abs(y_in)
+        return np.r_[miss.real, miss.imag]
+
+    # start from the lossless capacitor, which is a linear fit
+    columns = np.column_stack([1 - h, 1j * w])
+    system = np.vstack([columns.real, columns.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(system, np.r_[y_in.real, y_in.imag], rcond=None)
+    result = optimize.least_squares(residual, [conductance * 1e3, capacitance * 1e15, 0.0], method="lm")
+    r_f, c_in, r_b = 1e3 / result.x[0], result.x[1] * 1e-15, result.x[2]
+    if not (r_f > 0 and c_in > 0 and r_b >= 0):
+        raise MeasureError(f"the input fit gives R_F = {r_f:.4g} ohm, C_IN = {c_in:.4g} F and r_b = {r_b:.4g} ohm")
+    error = float(np.max(np.abs(admittance(result.x) - y_in) / np.abs(y_in)))
+    if error > max_error:
+        raise MeasureError(f"the input fit misses the admittance by {100 * error:.3g}% (allowed {100 * max_error:g}%)")
+    return float(r_f), float(c_in), float(r_b)
+
+
+def follower_resistance(z_diff, load_ohm):
+    """Source resistance of each output follower from the differential impedance measured across the load."""
+    z_diff = np.asarray(z_diff, dtype=complex)
+    if z_diff.size < 1 or not np.all(np.isfinite(z_diff)):
+        raise MeasureError("no finite output impedance to read")
+    conductance = np.mean((1 / z_diff).real) - 1 / load_ohm
+    if conductance <= 0:
+        raise MeasureError(f"the output impedance {np.mean(z_diff.real):.4g} ohm is not below the {load_ohm:g} ohm load")
+    return float(0.5 / conductance)
+
+
+def fit_limit(drive, level, max_error=0.03):
+    """(v_sat, n) of level = drive / (1 + |drive/v_sat|^n)^(1/n), from the levels of a set of drives.
+
+    The largest drive must be compressed by a tenth or more, or the limit is not in the
+    data. The fit fails when it misses any level by more than max_error of that level.
+    """
+    drive, level = np.asarray(drive, dtype=float), np.asarray(level, dtype=float)
+    if drive.ndim != 1 or drive.shape != level.shape or drive.size < 3:
+        raise MeasureError("a limit fit needs three drives or more, each with its level")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(level))):
+        raise MeasureError("the limit fit was given a value that is not finite")
+    if np.any(drive == 0) or np.any(np.sign(drive) != np.sign(level)):
+        raise MeasureError("every drive must be non-zero and give a level of its own sign")
+    drive, level = np.abs(drive), np.abs(level)
+    if np.max(drive) < 1.1 * np.max(level):
+        raise MeasureError(f"the largest drive {np.max(drive):.4g} is not compressed by a tenth (level {np.max(level):.4g})")
+
+    def limited(x):
+        v_sat, n = np.exp(x)
+        return drive / (1 + (drive / v_sat) ** n) ** (1 / n)
+
+    start = np.log([np.max(level), 4.0])
+    result = optimize.least_squares(lambda x: limited(x) / level - 1, start, method="lm")
+    error = float(np.max(np.abs(limited(result.x) / level - 1)))
+    v_sat, n = np.exp(result.x)
+    if error > max_error or n < 1:
+        raise MeasureError(f"the limit fit (v_sat {v_sat:.4g}, n {n:.3g}) misses a level by {100 * error:.3g}%")
+    return float(v_sat), float(n)
+
