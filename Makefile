@@ -5,7 +5,7 @@ VENV := build/venv
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test model signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
+.PHONY: setup test model signoff check typical results tia-block post-amp-block dc-range wire-plot layout layout-plot clean
 
 setup: $(VENV)/.done
 
@@ -45,6 +45,9 @@ tia-block: setup layout model
 
 post-amp-block: setup layout model
 	signoff sim $(CONFIG) post_amp_block --corner $(CORNER)
+
+dc-range: setup layout model
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at idc=0,25u,50u,75u
 
 wire-plot: setup layout model
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n

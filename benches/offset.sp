@@ -2,11 +2,11 @@ Colbond offset after the loop settles
 .include photodiode.sp
 .include fixture.sp
 .include ../cells/colbond_rx.sp
-.param lbw=0.8n
+.param lbw=0.8n idc=0
 
 xdut in outp outn iref vdd 0 colbond_rx
 xpd pd in 0 photodiode
-ipd 0 pd dc 0
+ipd 0 pd dc {idc}   ; DC photocurrent, 0 for the offset row
 * The run starts from a supply ramp, because the operating point of some
 * mismatch samples does not converge with the HBT self-heating.
 vdd vdd 0 pwl(0 0 2u {vdd})

@@ -513,3 +513,69 @@ overshoot with 0.88 nH is 8.93% extracted against 8.68% on the schematic at
 ff_cold, and 5.18% against 4.86% at ff_hot (``pulse`` deck, ``signoff
 sim`` with and without ``--schematic``, commit 1a5c777).
 
+
+Model
+-----
+
+The ``model`` bench runs the channel with a test current at IN and no
+photodiode, and fits the model to the ratios of node voltages: the core from
+IN to the R_F return, the input admittance, and the post amplifier and
+buffer from the R_F return to the output. The pulse levels of the same run
+give the output limit, and the channel's own ``ac`` and ``noise`` decks give
+the comparison and the noise size. Unless noted, the figures below come from
+that bench at tt with 0.72 nH (``signoff sim``, extracted TIA pair, circuits
+of commit ae91997).
+
+The output limit is set by the buffer sinks, 3.4 mA into each 50 ohm half of
+the load, so the output stops near 340 mV and the transistors compress the
+50 uA pulse by only 1.2%. A tanh limit at that level would compress it by
+8.5%, so the model's limit has a fitted sharpness (n near 4.9).
+
+Two real poles missed the core by 1.7 dB
+   Fitted from 1 to 60 GHz, two real poles left 1.69 dB and 8.7 degrees of
+   error. A right half-plane zero near 150 GHz (the collector-base
+   feedthrough of Q1) brings the fit to 0.027 dB and 1.6 degrees.
+
+Real poles of the post amplifier met at one frequency
+   Three to five real poles all converged on a single frequency and missed
+   the post amplifier by 1.9 to 5.6 dB between 0.3 and 40 GHz. Its
+   active-feedback stages give complex poles. A real pole, two pole pairs
+   (Q near 0.7 and 0.8) and a right half-plane zero fit within 0.06 dB.
+
+C_IN alone missed the input admittance by 8% at 20 GHz
+   With R_F and a plain C_IN the fit of the input admittance was 7.8% off at
+   20 GHz and 23% at 32 GHz. The input device's base resistance in series
+   with C_IN (10.8 ohm) brings the fit within 0.25% from 1 to 30 GHz.
+
+Model bandwidth 4 to 5% high at every corner
+   The first model gave 11.76 GHz against 11.24 GHz on the transistors, and
+   3.5 to 4.9% high at the other corners. The core's gain to the R_F return
+   is 7.3 at 100 MHz but 6.2 above 1 GHz (5.8 at 100 kHz), and the
+   transimpedance reference at 100 MHz carries that step, 0.27 dB that the
+   model lacked. A pole and a zero near 120 and 150 MHz now carry the step,
+   and the core is fitted from 100 MHz. The error is 0.03 to 1.5% over the
+   five corners and both wire lengths. Where the step comes from was not
+   traced.
+
+Post amplifier fit 0.29 dB off at ss_hot
+   At ss_hot the fit's largest error was 0.285 dB, at 40 GHz, where the
+   post amplifier is 14 dB down. The band now ends at 30 GHz.
+
+White noise from the block run gave 0.85 uA against 0.99 uA
+   The white input noise was first sized from the input-referred density of
+   the block run, which has no photodiode. Without the photodiode's
+   capacitance the voltage noise of the input stage hardly shows, so the
+   model's integrated noise in the photodiode fixture was 14% low. The
+   density is now sized from the channel's ``noise`` deck at the same corner
+   and wire length.
+
+The planted post amplifier fault stopped the bench
+   With the stage 2 degeneration at a tenth of its width, the post amplifier
+   gain rises from 1.5 at 100 MHz to 5.7 at 20 GHz, because the emitter
+   capacitor's zero falls near 3 GHz. One zero missed that by 0.48 dB, and
+   the output-limit fit then refused drives that reached only 0.37 V against
+   a 0.32 V level. A bench that stops catches nothing. The post amplifier
+   fit now takes a second zero where one is not enough, and the limit fit
+   needs a tenth of compression at the largest drive. The fault now gives a
+   model transimpedance of 56.4 dBohm (56.3 on the transistors) at ff_hot
+   with 0.72 nH, and the row model_zt fails.

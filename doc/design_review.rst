@@ -228,7 +228,8 @@ in ``signoff/``; "design bench" means a make target with no row.
        must move a figure of the model goes into a block simulated from
        its schematic.
      - fault q1_half_on_dummy_input (lvs of ``signoff/tia_pair.toml``);
-       the model's fault is listed in ``signoff/pending``.
+       fault post_amp_degeneration_width in the post amplifier (row
+       model_zt).
    * - L5
      - The plan's end state allowed fewer open rows than its own sections
        left open.

@@ -43,7 +43,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
 
     // offset loop
     parameter real k_int = 7k from (0:inf);     // correction current rate, A/s per V of output
-    parameter real i_range = 100u from (0:inf);
+    parameter real i_range = 130u from (0:inf);    // DC photocurrent that ends the correction range
     parameter real a_int = 1e4 from (0:inf);    // integrator DC gain
 
     // reference and supply
