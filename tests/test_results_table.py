@@ -59,3 +59,100 @@ def test_table_picks_the_worst_point(tmp_path, order):
 def test_netlist_label(tmp_path, text, label):
     (tmp_path / "config.toml").write_text(text)
     assert results_table.netlist_label(tmp_path / "config.toml") == label
+
+
+# DATASHEET
+
+CASES = ROOT / "tests" / "cases"
+CONFIG = CASES / "datasheet.toml"
+VALUES = (CASES / "datasheet_values.csv").read_text().splitlines()
+CHARACTERISTICS = {
+    "zt": ("68.1", "71.4", "73.5", "extracted core"),
+    "linearity": ("-0.3", "0.14", "0.31", "extracted core"),
+    "offset": ("-1.2", "1.6", "1.7", "extracted core"),
+    "power": ("65.1", "65.1", "65.1", "extracted core"),
+    "vce_cold": ("1.84", "", "1.84", "extracted core"),
+    "model_zt": ("68", "70.6", "71", "model"),
+}
+
+
+def values_folder(tmp_path, lines):
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_characteristics(tmp_path, order):
+    folder = values_folder(tmp_path, [VALUES[0], *VALUES[1:][::order]])
+    found = {line[0]: (line[4], line[5], line[6], line[7]) for line in results_table.characteristics(CONFIG, folder)}
+    assert found == CHARACTERISTICS
+
+
+def test_characteristics_limits_and_units(tmp_path):
+    lines = results_table.characteristics(CONFIG, values_folder(tmp_path, VALUES))
+    assert [line[0] for line in lines] == list(CHARACTERISTICS)
+    assert lines[1][2:4] == ["at least -0.5 and at most 0.5", "dB"]
+    assert lines[0][1] == "Differential transimpedance at 100 MHz"
+
+
+@pytest.mark.parametrize("text, label", [
+    ('[library]\ncells = ["tia_pair"]\nlayout = "build/{cell}.gds"\n', "layout"),
+    ('[library]\ncells = ["tia_pair", "bias"]\nschematic = "cells/{cell}.sp"\n', "schematic"),
+])
+def test_source_follows_the_netlist(tmp_path, text, label):
+    (tmp_path / "config.toml").write_text(text)
+    assert results_table.source(tmp_path / "config.toml", {"figure": "tia_loop.pm_deg"}) == label
+    assert results_table.source(tmp_path / "config.toml", {"figure": "model.bw_error_pct"}) == "model"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SystemExit, match="no such file"):
+        results_table.characteristics(CONFIG, tmp_path)
+
+
+@pytest.mark.parametrize("lines, reason", [
+    ([VALUES[0], "zt,tt lbw=0.8n,seventy,dBohm,schematic"], "not a number"),
+    ([VALUES[0], "zt,tt lbw=0.8n,inf,dBohm,schematic"], "not finite"),
+    ([VALUES[0], "zt,tt lbw=0.8n"], "fields"),
+    ([VALUES[0], "zt,tt lbw=0.8n,71.4,dBohm,schematic,extra"], "fields"),
+    (["row;where;value", "zt;tt lbw=0.8n;71.4"], "no column"),
+    ([VALUES[0]], "no values"),
+    ([], "no column"),
+])
+def test_garbled_values_fail(tmp_path, lines, reason):
+    with pytest.raises(SystemExit, match=reason):
+        results_table.characteristics(CONFIG, values_folder(tmp_path, lines))
+
+
+@pytest.mark.parametrize("dropped, reason", [
+    ("zt,ff_hot lbw=0.8n", "zt has no value at ff_hot lbw=0.8n"),
+    ("offset,ss_cold sample", "offset has no value at ss_cold"),
+    ("model_zt,tt lbw=0.88n", "model_zt has no value at tt lbw=0.88n"),
+])
+def test_missing_point_fails(tmp_path, dropped, reason):
+    folder = values_folder(tmp_path, [line for line in VALUES if not line.startswith(dropped)])
+    with pytest.raises(SystemExit, match=reason):
+        results_table.characteristics(CONFIG, folder)
+
+
+def test_datasheet_replaces_the_marked_text(tmp_path):
+    values_folder(tmp_path, VALUES)
+    page = tmp_path / "datasheet.rst"
+    page.write_text(f"Colbond\n=======\n\n{results_table.DATASHEET_START}\n\nold table\n\n"
+                    f"{results_table.DATASHEET_END}\n\nText after.\n")
+    results_table.datasheet(page, "commit abc1234, 2027-01-05", f"{CONFIG}:{tmp_path}")
+    text = page.read_text()
+    assert "old table" not in text
+    assert text.startswith("Colbond\n=======\n\n") and text.endswith(f"{results_table.DATASHEET_END}\n\nText after.\n")
+    assert f"From ``signoff run {CONFIG}`` (commit abc1234, 2027-01-05)." in text
+    assert ".. list-table:: Electrical characteristics" in text
+    assert "   * - zt\n     - Differential transimpedance at 100 MHz\n     - at least 66\n     - dBohm\n" \
+           "     - 68.1\n     - 71.4\n     - 73.5\n     - extracted core\n" in text
+    assert "Typical is the tt value with 0.8 nH, or the worst tt value where a row has no 0.8 nH run." in " ".join(text.split())
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    values_folder(tmp_path, VALUES)
+    (tmp_path / "datasheet.rst").write_text("Colbond\n=======\n")
+    with pytest.raises(SystemExit, match="no characteristics markers"):
+        results_table.datasheet(tmp_path / "datasheet.rst", "none", f"{CONFIG}:{tmp_path}")
