@@ -1,0 +1,200 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+
+ROOT = Path(__file__).absolute().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+from measure import MeasureError, post, response, wrdata  # noqa: E402
+from results_table import netlist_label  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+WIRES = ("0.72n", "0.8n", "0.88n")
+TYPICAL_WIRE = "0.8n"
+MODEL_CORNERS = ("tt", "ss_hot")
+MODEL_WIRES = ("0.72n", "0.88n")
+REFERENCE_HZ = 100e6  # as the ac and model benches
+ZT_BAND = (100e3, 30e9)
+NOISE_BAND = (10e6, 6e9)
+BASELINE_S = 0.2e-9  # shown ahead of each pulse
+
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+STYLES = {"0.72n": ":", "0.8n": "-", "0.88n": "--"}
+SIZE = (6.4, 4.2)
+DPI = 100
+
+
+# INPUTS
+
+def wire_text(wire):
+    return f"{float(wire[:-1]):g} nH"
+
+
+def run_folder(spec, bench, corner, wire):
+    return Path(spec) / bench / f"{corner}_lbw_{wire}"
+
+
+def covering(path, f, band):
+    # a sweep that stops short would leave the plot's edge empty without notice
+    if f[0] > band[0] * (1 + 1e-6) or f[-1] < band[1] * (1 - 1e-6):
+        raise MeasureError(f"{path}: the sweep runs from {f[0]:.4g} to {f[-1]:.4g} Hz, "
+                           f"short of {band[0]:.4g} to {band[1]:.4g} Hz")
+
+
+def transimpedance(path):
+    f, vectors = wrdata.read(path, ["zt"], scale="frequency")
+    covering(path, f, ZT_BAND)
+    if not np.iscomplexobj(vectors["zt"]):
+        raise MeasureError(f"{path}: zt is real, so the file is not an ac sweep")
+    return f, vectors["zt"]
+
+
+def noise_density(path):
+    f, vectors = wrdata.read(path, ["inoise_spectrum"], scale="frequency")
+    covering(path, f, NOISE_BAND)
+    density = vectors["inoise_spectrum"]
+    if np.iscomplexobj(density) or np.any(density <= 0):
+        raise MeasureError(f"{path}: inoise_spectrum must be real and positive")
+    return f, density
+
+
+def pulses(folder):
+    times = post.echoed(post.read_text(folder / "run.log"), ["t_on50", "t_off50", "t_on5", "t_off5"])
+    t, vectors = wrdata.read(folder / "pulse.txt", ["vdiff"], scale="time")
+    if not (t[0] <= times["t_on50"] - BASELINE_S and times["t_off5"] < t[-1]):
+        raise MeasureError(f"{folder / 'pulse.txt'}: the record from {t[0]:.4g} to {t[-1]:.4g} s "
+                           "does not hold both pulses")
+    return t, vectors["vdiff"], times
+
+
+def load(spec):
+    data = {"zt": {}, "noise": {}, "model": {}}
+    for corner in CORNERS:
+        for wire in WIRES:
+            data["zt"][corner, wire] = transimpedance(run_folder(spec, "ac", corner, wire) / "ac.txt")
+        data["noise"][corner] = noise_density(run_folder(spec, "noise", corner, TYPICAL_WIRE) / "noise_density.txt")
+    data["pulse"] = pulses(run_folder(spec, "pulse", "tt", TYPICAL_WIRE))
+    for corner in MODEL_CORNERS:
+        for wire in MODEL_WIRES:
+            folder = run_folder(spec, "model", corner, wire)
+            model, channel = transimpedance(folder / "model_ac.txt"), transimpedance(folder / "ac.txt")
+            data["model"][corner, wire] = {
+                "model": (*model, response.bandwidth(*model, REFERENCE_HZ)),
+                "transistors": (*channel, response.bandwidth(*channel, REFERENCE_HZ)),
+            }
+    return data
+
+
+# PLOTS
+
+def footnote(figure, text):
+    figure.text(0.01, 0.012, text, fontsize=6.5, color="0.3", va="bottom")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+
+
+def dbohm(zt):
+    return 20 * np.log10(np.abs(zt))
+
+
+def plot_zt(data, out, label, source):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for (corner, wire), (f, zt) in data["zt"].items():
+        axes.semilogx(f, dbohm(zt), color=COLOURS[corner], linestyle=STYLES[wire], linewidth=1)
+    axes.set_xlim(*ZT_BAND)
+    top = max(dbohm(zt).max() for _, zt in data["zt"].values())
+    axes.set_ylim(top - 30, top + 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBohm)")
+    axes.set_title("Differential transimpedance, every corner and wire length", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+    handles += [Line2D([], [], color="0.4", linestyle=STYLES[wire], label=wire_text(wire)) for wire in WIRES]
+    axes.legend(handles=handles, fontsize=7, loc="lower left", ncol=2)
+    footnote(figure, f"{label}; ac bench, {source}")
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_pulse(data, out, label, source):
+    t, vdiff, times = data["pulse"]
+    windows = [("50 uA pulse", times["t_on50"], times["t_off50"], times["t_on5"] - BASELINE_S),
+               ("5 uA pulse", times["t_on5"], times["t_off5"], t[-1])]
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, gridspec_kw={"width_ratios": [2.5, 1]})
+    for axes, (name, start, stop, end) in zip(panels, windows):
+        shown = (t >= start - BASELINE_S) & (t <= end)
+        axes.plot((t[shown] - start) * 1e9, vdiff[shown] * 1e3, color="black", linewidth=1)
+        for edge in (0, stop - start):
+            axes.axvline(edge * 1e9, color="0.6", linestyle=":", linewidth=0.8)
+        axes.set_title(name, fontsize=9)
+        axes.set_xlabel("time from pulse start (ns)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("differential output (mV)")
+    figure.suptitle(f"Pulse response, tt, {wire_text(TYPICAL_WIRE)}", fontsize=9)
+    footnote(figure, f"{label}; pulse bench, {source}")
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_noise(data, out, label, source):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, (f, density) in data["noise"].items():
+        axes.semilogx(f, density * 1e12, color=COLOURS[corner], linewidth=1, label=corner)
+    axes.set_xlim(*NOISE_BAND)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise density (pA/sqrt(Hz))")
+    axes.set_title(f"Input-referred noise density, {wire_text(TYPICAL_WIRE)}", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    footnote(figure, f"{label}; noise bench, {source}")
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_model(data, out, label, source):
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    top = max(dbohm(curves["transistors"][1]).max() for curves in data["model"].values())
+    for axes, wire in zip(panels, MODEL_WIRES):
+        for corner in MODEL_CORNERS:
+            curves = data["model"][corner, wire]
+            for kind, style in (("transistors", "-"), ("model", "--")):
+                f, zt, bandwidth = curves[kind]
+                axes.semilogx(f, dbohm(zt), color=COLOURS[corner], linestyle=style, linewidth=1,
+                              label=f"{corner} {kind}, {bandwidth / 1e9:.2f} GHz")
+        axes.set_xlim(*ZT_BAND)
+        axes.set_ylim(top - 30, top + 3)
+        axes.set_title(wire_text(wire), fontsize=9)
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6.5, loc="lower left", title="-3 dB bandwidth", title_fontsize=6.5)
+    panels[0].set_ylabel("transimpedance (dBohm)")
+    figure.suptitle("Verilog-A model against the transistor channel", fontsize=9)
+    footnote(figure, f"{label}; model bench, dashed: fitted Verilog-A model, solid: transistors ({source})")
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(spec, label, out, config="signoff/colbond.toml"):
+    source = f"transistors, {netlist_label(config)}"
+    try:
+        data = load(spec)
+    except MeasureError as error:
+        raise SystemExit(f"datasheet.py: {error}") from None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    plot_zt(data, out / "zt_corners.png", label, source)
+    plot_pulse(data, out / "pulse.png", label, source)
+    plot_noise(data, out / "noise_density.png", label, source)
+    plot_model(data, out / "model_vs_extracted.png", label, netlist_label(config))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: datasheet.py SPEC_FOLDER RUN_LABEL OUT_FOLDER [CONFIG]")
+    main(*sys.argv[1:])
