@@ -5,7 +5,7 @@ VENV := build/venv
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test model signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
+.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block wire-plot layout layout-plot clean
 
 setup: $(VENV)/.done
 
@@ -39,6 +39,18 @@ typical: setup layout model
 results: signoff
 	python doc/results_table.py README.md "commit $$(git rev-parse --short HEAD), $$(date +%F)" \
 		$(foreach config,$(CONFIGS),$(config):build/signoff/$(basename $(notdir $(config)))/spec)
+
+# Reads the runs that `make signoff` leaves in build/signoff/colbond/spec and
+# build/signoff/tia_pair/spec; it does not start them, because they take about
+# 15 minutes. datasheet-run makes both.
+datasheet: setup
+	python doc/plots/datasheet.py build/signoff/colbond/spec \
+		"signoff run signoff/colbond.toml, commit $$(git rev-parse --short HEAD)" doc
+	python doc/results_table.py --datasheet doc/datasheet.rst "commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+		signoff/colbond.toml:build/signoff/colbond/spec signoff/tia_pair.toml:build/signoff/tia_pair/spec
+
+datasheet-run: signoff
+	$(MAKE) datasheet
 
 tia-block: setup layout model
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)
