@@ -1,3 +1,4 @@
+import io
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).absolute().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -41,10 +43,19 @@ def run_folder(spec, bench, corner, wire):
 
 
 def covering(path, f, band):
-    # a sweep that stops short would leave the plot's edge empty without notice
-    if f[0] > band[0] * (1 + 1e-6) or f[-1] < band[1] * (1 - 1e-6):
+    # ngspice's .noise stops at the last point of its grid below the stop
+    # frequency (5.75 GHz for dec 50 from 10 MHz to 6 GHz), where .ac ends on
+    # it, so a sweep may end up to one of its own steps short; the plot says so.
+    step = f[-1] / f[-2]
+    if f[0] > band[0] * (1 + 1e-6) or f[-1] * step < band[1] * (1 - 1e-6):
         raise MeasureError(f"{path}: the sweep runs from {f[0]:.4g} to {f[-1]:.4g} Hz, "
                            f"short of {band[0]:.4g} to {band[1]:.4g} Hz")
+
+
+def sweep_end(curves, band):
+    """A footnote clause when any sweep ends below the band, else ''."""
+    end = min(f[-1] for f, _ in curves)
+    return f"; the sweep ends at {end / 1e9:.3g} GHz" if end < band[1] * (1 - 1e-6) else ""
 
 
 def transimpedance(path):
@@ -93,9 +104,17 @@ def load(spec):
 
 # PLOTS
 
-def footnote(figure, text):
-    figure.text(0.01, 0.012, text, fontsize=6.5, color="0.3", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+def footnote(figure, label, detail):
+    figure.text(0.01, 0.01, f"{label}\n{detail}", fontsize=6.5, color="0.3", va="bottom", linespacing=1.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+
+
+def save(figure, out):
+    # a palette of 64 colours keeps each picture well under 80 kB
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
 def dbohm(zt):
@@ -115,10 +134,9 @@ def plot_zt(data, out, label, source):
     axes.grid(True, which="both", alpha=0.3)
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
     handles += [Line2D([], [], color="0.4", linestyle=STYLES[wire], label=wire_text(wire)) for wire in WIRES]
-    axes.legend(handles=handles, fontsize=7, loc="lower left", ncol=2)
-    footnote(figure, f"{label}; ac bench, {source}")
-    figure.savefig(out)
-    plt.close(figure)
+    axes.legend(handles=handles, fontsize=7, loc="lower center", ncol=2)
+    footnote(figure, label, f"ac bench, {source}{sweep_end(data['zt'].values(), ZT_BAND)}")
+    save(figure, out)
 
 
 def plot_pulse(data, out, label, source):
@@ -132,13 +150,12 @@ def plot_pulse(data, out, label, source):
         for edge in (0, stop - start):
             axes.axvline(edge * 1e9, color="0.6", linestyle=":", linewidth=0.8)
         axes.set_title(name, fontsize=9)
-        axes.set_xlabel("time from pulse start (ns)")
+        axes.set_xlabel("time from its start (ns)")
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("differential output (mV)")
     figure.suptitle(f"Pulse response, tt, {wire_text(TYPICAL_WIRE)}", fontsize=9)
-    footnote(figure, f"{label}; pulse bench, {source}")
-    figure.savefig(out)
-    plt.close(figure)
+    footnote(figure, label, f"pulse bench, {source}")
+    save(figure, out)
 
 
 def plot_noise(data, out, label, source):
@@ -152,9 +169,8 @@ def plot_noise(data, out, label, source):
     axes.set_title(f"Input-referred noise density, {wire_text(TYPICAL_WIRE)}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    footnote(figure, f"{label}; noise bench, {source}")
-    figure.savefig(out)
-    plt.close(figure)
+    footnote(figure, label, f"noise bench, {source}{sweep_end(data['noise'].values(), NOISE_BAND)}")
+    save(figure, out)
 
 
 def plot_model(data, out, label, source):
@@ -172,16 +188,15 @@ def plot_model(data, out, label, source):
         axes.set_title(wire_text(wire), fontsize=9)
         axes.set_xlabel("frequency (Hz)")
         axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=6.5, loc="lower left", title="-3 dB bandwidth", title_fontsize=6.5)
+        axes.legend(fontsize=6.5, loc="lower center", title="-3 dB bandwidth", title_fontsize=6.5)
     panels[0].set_ylabel("transimpedance (dBohm)")
     figure.suptitle("Verilog-A model against the transistor channel", fontsize=9)
-    footnote(figure, f"{label}; model bench, dashed: fitted Verilog-A model, solid: transistors ({source})")
-    figure.savefig(out)
-    plt.close(figure)
+    footnote(figure, label, f"model bench, dashed: fitted Verilog-A model, solid: {source}")
+    save(figure, out)
 
 
 def main(spec, label, out, config="signoff/colbond.toml"):
-    source = f"transistors, {netlist_label(config)}"
+    source = f"transistor channel ({netlist_label(config)})"
     try:
         data = load(spec)
     except MeasureError as error:
@@ -191,7 +206,7 @@ def main(spec, label, out, config="signoff/colbond.toml"):
     plot_zt(data, out / "zt_corners.png", label, source)
     plot_pulse(data, out / "pulse.png", label, source)
     plot_noise(data, out / "noise_density.png", label, source)
-    plot_model(data, out / "model_vs_extracted.png", label, netlist_label(config))
+    plot_model(data, out / "model_vs_extracted.png", label, source)
 
 
 if __name__ == "__main__":
