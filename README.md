@@ -177,6 +177,9 @@ C_IN and core poles; `make post-amp-block CORNER=tt` sweeps the post amplifier
 and buffer; `make wire-plot` redraws the plot above; `make layout` draws the
 TIA pair into `build/layout/tia_pair.gds` (with the kit's KLayout Python in
 `$PYTHON_EXE`), and `make layout-plot` redraws `doc/tia_pair_layout.png`.
+`make datasheet` redraws the plots of `doc/datasheet.rst` and its table of
+electrical characteristics from the runs that `make signoff` left, and
+`make datasheet-run` makes those runs first.
 
 ## Layout of the repository
 
