@@ -134,3 +134,10 @@ def test_noise_sweep_two_steps_short_fails(spec, tmp_path):
     write_ngspice_noise(spec / "noise" / "ff_hot_lbw_0.8n" / "noise_density.txt", 138)
     with pytest.raises(SystemExit, match="short of"):
         datasheet.main(spec, "test run", tmp_path / "plots", CONFIG)
+
+
+def test_one_point_sweep_fails(spec, tmp_path):
+    path = spec / "model" / "tt_lbw_0.88n" / "ac.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(SystemExit, match="one point"):
+        datasheet.main(spec, "test run", tmp_path / "plots", CONFIG)

@@ -46,6 +46,8 @@ def covering(path, f, band):
     # ngspice's .noise stops at the last point of its grid below the stop
     # frequency (5.75 GHz for dec 50 from 10 MHz to 6 GHz), where .ac ends on
     # it, so a sweep may end up to one of its own steps short; the plot says so.
+    if f.size < 2:
+        raise MeasureError(f"{path}: a sweep of one point")
     step = f[-1] / f[-2]
     if f[0] > band[0] * (1 + 1e-6) or f[-1] * step < band[1] * (1 - 1e-6):
         raise MeasureError(f"{path}: the sweep runs from {f[0]:.4g} to {f[-1]:.4g} Hz, "
