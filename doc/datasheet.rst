@@ -1,0 +1,242 @@
+Colbond receive channel
+=======================
+
+Colbond is a transimpedance receive channel for lidar and time-of-flight
+sensor chips in IHP SG13G2. It takes the photocurrent of a photodiode on a
+separate die, bonded to its input, and drives a 100 ohm differential load
+with a flat transimpedance of about 71 dBohm beyond 7.8 GHz at every corner.
+
+The bond wire is part of the input network. The photodiode and its pad
+(C1), the wire inductance L_BW, the far pad with the TIA input capacitance
+C_IN, and the TIA input resistance R_IN = R_F/(1 + A) form a third-order
+ladder whose values are chosen for a maximally flat response, so the wire
+extends the bandwidth instead of making it peak. The channel is rated for
+the photodiode and wire given under operating conditions. Another
+photodiode capacitance or wire length moves the ladder away from its flat
+point, and the transimpedance plots show by how much over the rated range.
+
+Block diagram
+-------------
+
+::
+
+               photodiode die          +-----------+   +------------+
+   Ipd -> C_PD + pad -> L_BW -> pad -> |           |-->|            |--> OUTP
+                                 IN -> TIA ------> | post_amp  |   | out_buffer |      100 ohm
+                           dummy TIA ------------> |           |-->|            |--> OUTN
+                              ^                    +-----------+   +------------+
+                              |   correction currents at IN and the dummy input  |
+                              +--------------------- offset loop <---------------+
+   IREF -> bias -> VTIA, VCAS, VBN
+
+The shunt-feedback TIA is a cascoded common-emitter stage with an emitter
+follower and R_F near 550 ohm. A dummy TIA with the same core, drawn beside
+it as a matched pair, gives the reference side of the differential signal.
+Three active-feedback gain stages and an emitter-follower buffer follow.
+The offset loop senses the output, integrates it and steers a correction
+current between IN and the dummy input, so the output offset settles to a
+few millivolts and a DC photocurrent is removed below a cut-off near 4 MHz.
+The bias block mirrors IREF, biases every stage with PTAT currents and
+regulates the TIA supply VTIA on a replica of the core.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Type
+     - Description
+   * - IN
+     - analog input
+     - Photocurrent input, bonded to the photodiode. Photocurrent flows into
+       IN (photodiode anode on IN, cathode on a positive bias on its own
+       die). IN rests near 0.83 V at typical (0.76 to 0.88 V over the
+       corners).
+   * - OUTP, OUTN
+     - analog output
+     - Differential output. OUTP - OUTN rises for photocurrent into IN.
+       Common mode near 1.24 V at typical (1.06 to 1.45 V over the corners).
+       Rated for a 100 ohm differential load with 50 fF on each pin.
+   * - IREF
+     - analog input
+     - Reference current of 100 uA from a bandgap-referenced source, sunk
+       by a diode-connected HV NMOS near 0.92 V.
+   * - VDD
+     - supply
+     - 2.5 V.
+   * - VSS
+     - ground
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 2.375
+     - 2.625
+     - V
+   * - Temperature
+     - -40
+     - 105
+     - C
+   * - Reference current IREF
+     - 100
+     - 100
+     - uA
+   * - Photodiode capacitance C_PD (with 50 fF pads on both sides of the wire)
+     - 177
+     - 177
+     - fF
+   * - Bond-wire inductance L_BW (0.8 nH per mm)
+     - 0.72
+     - 0.88
+     - nH
+   * - Differential load (50 fF on each output)
+     - 100
+     - 100
+     - ohm
+   * - DC photocurrent (ambient light)
+     - 0
+     - 75
+     - uA
+
+The five corners of the characteristics are typical (tt, 2.5 V, 27 C), slow
+and hot (ss, 2.375 V, 105 C), slow and cold (ss, 2.375 V, -40 C), fast and
+cold (ff, 2.625 V, -40 C) and fast and hot (ff, 2.625 V, 105 C). At the slow
+corners the kit's resistor, capacitor and HBT models are at their worst-case
+sets (wcs), at the fast corners at their best-case sets (bcs). A second
+configuration covers four crossings that the ranges allow: slow HBTs with
+low-sheet resistors when cold, fast HBTs with high-sheet resistors when hot,
+fast and hot at the low supply, and slow and cold at the high supply.
+
+DC photocurrent
+~~~~~~~~~~~~~~~
+
+The offset loop removes a DC photocurrent, such as that of ambient light,
+by steering more of its correction current to IN. The table gives the
+settled output offset and the share of the correction range in use, from
+the ``offset`` deck without mismatch (``make dc-range CORNER=...``, the
+transistor channel with the extracted TIA pair, circuits of commit 1cf2f70,
+0.8 nH). The share rises by about 0.93% per uA, so the range ends near
+130 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC photocurrent (uA)
+     - Offset tt (mV)
+     - Offset ss_cold (mV)
+     - Offset ff_hot (mV)
+     - Range in use, worst (%)
+   * - 0
+     - 0.02
+     - 0.08
+     - 0.19
+     - 21.6
+   * - 25
+     - 0.06
+     - 0.12
+     - 0.08
+     - 2.7
+   * - 50
+     - 0.11
+     - 0.17
+     - 0.04
+     - 25.9
+   * - 75
+     - 0.17
+     - 0.22
+     - 0.17
+     - 48.6
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the five corners and the bond
+wire at 0.72, 0.8 and 0.88 nH. The offset figures hold 16 fixed-seed mismatch
+samples at every corner. The Source column says where each figure comes
+from: "extracted core" is the transistor-level channel with the TIA pair
+simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics with estimated wire loads, "model" is the Verilog-A
+model fitted at that corner, and "layout" is the drawn TIA pair on its own.
+
+.. characteristics: generated by doc/results_table.py
+.. end of characteristics
+
+Typical curves
+--------------
+
+.. image:: zt_corners.png
+
+.. image:: pulse.png
+
+.. image:: noise_density.png
+
+.. image:: model_vs_extracted.png
+
+The TIA pair as drawn (``make layout-plot``):
+
+.. image:: tia_pair_layout.png
+
+Verilog-A model
+---------------
+
+``model/colbond_rx.va`` is a behavioural model of the channel with the same
+ports, compiled by ``make model`` with OpenVAF into
+``build/model/colbond_rx.osdi``. It is written as the channel's equations:
+
+- the TIA core as a gain to the R_F return with a gain step near 150 MHz,
+  two poles and a right half-plane zero, fed back through R_F, with C_IN
+  behind the input device's base resistance;
+- the post amplifier and buffer as a gain with a real pole, two pole pairs
+  and their zeros, followed by an output limit of fitted sharpness and the
+  followers' source resistance;
+- the offset loop as an integrator whose rate is set by the channel's low
+  cut-off, with a correction range of 130 uA of DC photocurrent (a value
+  taken from the DC photocurrent runs below, not fitted at each corner);
+- the supply current, which follows the reference current;
+- a white input noise current sized so that the model gives the channel's
+  integrated input noise from 10 MHz to 6 GHz.
+
+Every pole and the integrator are built with ``ddt`` on internal nodes. The
+parameters are not fixed in the source. The ``model`` bench of the sign-off
+fits them at each corner to runs of the transistor channel (the TIA pair
+extracted) and writes the model card ``model_params.sp`` into its run
+folder, as ``.model colbond_fit colbond_rx ...``. To simulate the model, load
+the compiled file in ngspice (``osdi`` in ``.spiceinit``), include that card
+and instantiate ``nrx IN OUTP OUTN IREF VDD VSS colbond_fit``.
+
+The model does not carry the HBT self-heating tail that follows a pulse
+(about 0.6% two nanoseconds after a 50 uA pulse), the limit of the TIA core
+itself near 1 mA of photocurrent, its dependence on the supply voltage, or
+its start-up. Its input noise is white, so the shape of the noise density
+is not modelled, only its integral.
+
+No logic
+--------
+
+The channel has no logic. The bias current comes from the IREF pin, and
+nothing in the channel is switched, trimmed or configured. The sign-off's
+logic, Liberty and timing checks are not applicable for that reason, and
+no digital implementation flow is run.
+
+Not met and not built
+---------------------
+
+- The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner
+  with 0.72 nH.
+- Only the TIA pair is drawn. The post amplifier, buffer, offset loop and
+  bias are simulated from their schematics with estimated wire loads.
+- The resistor array of the drawn pair has no dummy stripes at its ends, and
+  IN leaves the pair on Metal4 rather than on top metal.
