@@ -15,7 +15,7 @@ set wr_vecnames
 ac dec 50 10k 30g
 let zt = v(outp) - v(outn)
 wrdata model_ac.txt zt
-noise v(outp, outn) ipd dec 50 10meg 6g
+noise v(outp, outn) ipd lin 600 10meg 6g
 let in_rms_ua = inoise_total*1e6
 print in_rms_ua
 .endc

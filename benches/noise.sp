@@ -13,7 +13,7 @@ ipd 0 pd dc 0 ac 1
 set vint = xdut.xch.xloop.vint
 set wr_singlescale
 set wr_vecnames
-noise v(outp, outn) ipd dec 50 10meg 6g
+noise v(outp, outn) ipd lin 600 10meg 6g
 setplot previous
 wrdata noise_density.txt inoise_spectrum
 setplot noise2

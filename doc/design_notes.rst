@@ -583,20 +583,16 @@ The planted post amplifier fault stopped the bench
 Datasheet plots
 ---------------
 
-Noise sweep ends at 5.75 GHz
+Noise sweep ended at 5.75 GHz
    The first noise plot stopped with an error, because no run of the
    ``noise`` deck reached 6 GHz. With ``dec 50 10meg 6g``, ngspice's
    ``.noise`` stops on the last point of its grid below the stop frequency,
    5.754 GHz, while ``.ac`` with the same kind of sweep ends on its stop
-   frequency. The noise row is therefore integrated from 10 MHz to
-   5.75 GHz. The density still rises there, and extending every run of the
-   ``noise`` deck to 6 GHz along the slope of its last six points adds 2.5
-   to 3.2% to the integrated noise, which takes the worst run from 1.125 to
-   about 1.16 uA (ss_hot, 0.72 nH) against the limit of 2 uA. The plot now
-   accepts a sweep that ends less than one of its own steps short of the
-   band and prints where it ends. The deck itself is unchanged; a stop
-   frequency just above 6 GHz with the noise integrated from the written
-   spectrum up to 6 GHz would give the row its full band. Figures are from
-   ``signoff sim signoff/colbond.toml noise`` at every corner with 0.72,
-   0.8 and 0.88 nH, extracted TIA pair, other blocks schematic, commit
-   1cf2f70.
+   frequency. The noise row was therefore integrated from 10 MHz to
+   5.75 GHz, and extending every run along the slope of its last six points
+   added 2.5 to 3.2% (ss_hot, 0.72 nH: 1.125 to about 1.16 uA; ``signoff
+   sim signoff/colbond.toml noise`` at every corner and wire length,
+   extracted TIA pair, commit 1cf2f70). The ``noise`` deck and the model's
+   noise deck now sweep linearly in 10 MHz steps from 10 MHz to 6 GHz, which
+   gives 1.012 uA at tt with 0.8 nH against 0.985 uA before, and the plot
+   refuses a sweep that stops short of its band.

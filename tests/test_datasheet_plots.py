@@ -116,22 +116,14 @@ def test_pulse_record_without_the_small_pulse_fails(spec, tmp_path):
 
 
 def write_ngspice_noise(path, points):
-    # dec 50 from 10 MHz: ngspice stops at 5.754 GHz, below the 6 GHz stop
+    # dec 50 from 10 MHz: ngspice's .noise stops at 5.754 GHz, below a 6 GHz stop
     f = 10e6 * 10 ** (np.arange(points) / 50)
     rows = "\n".join(f"{x:.10e} {1e-11:.10e}" for x in f)
     path.write_text(f"frequency inoise_spectrum\n{rows}\n")
 
 
-def test_noise_sweep_one_step_short_is_printed(spec):
-    for corner in datasheet.CORNERS:
-        write_ngspice_noise(spec / "noise" / f"{corner}_lbw_0.8n" / "noise_density.txt", 139)
-    data = datasheet.load(spec)
-    assert datasheet.sweep_end(data["noise"].values(), datasheet.NOISE_BAND) == "; the sweep ends at 5.75 GHz"
-    assert datasheet.sweep_end(data["zt"].values(), datasheet.ZT_BAND) == ""
-
-
-def test_noise_sweep_two_steps_short_fails(spec, tmp_path):
-    write_ngspice_noise(spec / "noise" / "ff_hot_lbw_0.8n" / "noise_density.txt", 138)
+def test_noise_sweep_one_step_short_fails(spec, tmp_path):
+    write_ngspice_noise(spec / "noise" / "ff_hot_lbw_0.8n" / "noise_density.txt", 139)
     with pytest.raises(SystemExit, match="short of"):
         datasheet.main(spec, "test run", tmp_path / "plots", CONFIG)
 

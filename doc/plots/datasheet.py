@@ -43,21 +43,11 @@ def run_folder(spec, bench, corner, wire):
 
 
 def covering(path, f, band):
-    # ngspice's .noise stops at the last point of its grid below the stop
-    # frequency (5.75 GHz for dec 50 from 10 MHz to 6 GHz), where .ac ends on
-    # it, so a sweep may end up to one of its own steps short; the plot says so.
     if f.size < 2:
         raise MeasureError(f"{path}: a sweep of one point")
-    step = f[-1] / f[-2]
-    if f[0] > band[0] * (1 + 1e-6) or f[-1] * step < band[1] * (1 - 1e-6):
+    if f[0] > band[0] * (1 + 1e-6) or f[-1] < band[1] * (1 - 1e-6):
         raise MeasureError(f"{path}: the sweep runs from {f[0]:.4g} to {f[-1]:.4g} Hz, "
                            f"short of {band[0]:.4g} to {band[1]:.4g} Hz")
-
-
-def sweep_end(curves, band):
-    """A footnote clause when any sweep ends below the band, else ''."""
-    end = min(f[-1] for f, _ in curves)
-    return f"; the sweep ends at {end / 1e9:.3g} GHz" if end < band[1] * (1 - 1e-6) else ""
 
 
 def transimpedance(path):
@@ -137,7 +127,7 @@ def plot_zt(data, out, label, source):
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
     handles += [Line2D([], [], color="0.4", linestyle=STYLES[wire], label=wire_text(wire)) for wire in WIRES]
     axes.legend(handles=handles, fontsize=7, loc="lower center", ncol=2)
-    footnote(figure, label, f"ac bench, {source}{sweep_end(data['zt'].values(), ZT_BAND)}")
+    footnote(figure, label, f"ac bench, {source}")
     save(figure, out)
 
 
@@ -171,7 +161,7 @@ def plot_noise(data, out, label, source):
     axes.set_title(f"Input-referred noise density, {wire_text(TYPICAL_WIRE)}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    footnote(figure, label, f"noise bench, {source}{sweep_end(data['noise'].values(), NOISE_BAND)}")
+    footnote(figure, label, f"noise bench, {source}")
     save(figure, out)
 
 
