@@ -42,10 +42,28 @@ alter iout acmag = 0
 alter itest acmag = 1
 
 * LARGE SIGNAL
-tran 2p 16n
+tran 2p 22n
 let vfb = v(xdut.xch.xtia.m_e2)
 let vout = v(outp) - v(outn)
-wrdata blocks_tran.txt vfb vout
+wrdata blocks_tran.txt v(in) vfb vout
+
+* CORRECTION RANGE
+* The steered pair moves its tail current towards IN as DC photocurrent
+* rises, and the range ends where IN takes all of it. A sweep out to that
+* end stops on convergence at ff_cold, so two operating points give the slope.
+save all @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids] @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
+op
+let ia = @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids]
+let ib = @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
+let corr_ia0_ua = ia*1e6
+let corr_it_ua = (ia + ib)*1e6
+print corr_ia0_ua corr_it_ua
+alter itest dc = 50u
+op
+let ia = @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids]
+let corr_ia50_ua = ia*1e6
+print corr_ia50_ua
+alter itest dc = 0
 .endc
 .include op_check.sp
 .end

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 16n
+tran 2p 22n
 let vout = v(outp) - v(outn)
 wrdata model_pulse.txt vout
 .endc

@@ -77,21 +77,29 @@ def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_
         ratio = model / h
         return np.r_[np.log(np.abs(ratio)), np.angle(ratio)]
 
+    def errors(x):
+        ratio = unpack(x).response(f) / h
+        return np.max(np.abs(20 * np.log10(np.abs(ratio)))), np.max(np.abs(np.degrees(np.angle(ratio))))
+
+    # The starts are tried in a fixed order, and a fit well inside both bounds ends the search.
     best = None
     for start in _starts(low, high, scale, poles, pairs, zeros, np.abs(h[0])):
         try:
-            result = optimize.least_squares(residual, start, method="lm", max_nfev=4000 * len(start))
+            result = optimize.least_squares(residual, start, method="lm", max_nfev=300 * len(start))
         except (ValueError, FloatingPointError):
             continue
-        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+        if not np.all(np.isfinite(result.fun)):
+            continue
+        if best is None or result.cost < best.cost:
             best = result
+        error_db, error_deg = errors(best.x)
+        if error_db < max_error_db / 4 and error_deg < max_error_deg / 4:
+            break
     if best is None:
         raise MeasureError("the pole fit did not converge from any start")
 
     fit = unpack(best.x)
-    ratio = fit.response(f) / h
-    error_db = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
-    error_deg = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+    error_db, error_deg = (float(error) for error in errors(best.x))
     if error_db > max_error_db or error_deg > max_error_deg:
         raise MeasureError(
             f"{poles} poles, {pairs} pairs and {zeros} zeros miss the response by up to {error_db:.3g} dB and "

@@ -10,83 +10,116 @@
 module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
     inout IN, OUTP, OUTN, IREF, VDD, VSS;
     electrical IN, OUTP, OUTN, IREF, VDD, VSS;
-    electrical b, s, c1, c2;                // core
+    electrical b, s1, s2, c1, c2;           // core
     electrical p1, q1, w1, q2, w2;          // post amplifier and buffer
     electrical acc;                         // offset loop integrator
 
-    // TIA core: gain to the R_F return, a gain step, two poles and a right half-plane zero
+    // TIA core: gain to the R_F return, two gain steps below 1 GHz, two poles
+    // and a zero; zeros of negative frequency lie in the right half-plane
     parameter real vin0 = 0.83;             // IN at rest
-    parameter real r_f = 560 from (0:inf);
-    parameter real c_in = 70f from [0:inf);
-    parameter real r_b = 10 from [0:inf);       // base resistance in series with c_in
-    parameter real a0 = 7.5 from (0:inf);       // below the gain step
-    parameter real f_sz = 150M;                 // gain step: a0 falls by f_sp/f_sz above it
-    parameter real f_sp = 120M from (0:inf);
-    parameter real f_c1 = 40G from (0:inf);
-    parameter real f_c2 = 90G from (0:inf);
-    parameter real f_cz = -150G;                // right half-plane zero
-    parameter real in_density = 12p from [0:inf);     // input noise current, A/sqrt(Hz)
+    parameter real r_f = 550 from (0:inf);
+    parameter real c_in = 73f from [0:inf);
+    parameter real r_b = 11 from [0:inf);       // base resistance in series with c_in
+    parameter real a0 = 6 from (0:inf);         // at DC
+    parameter real f_s1z = 14M;
+    parameter real f_s1p = 20M from (0:inf);
+    parameter real f_s2z = 120M;
+    parameter real f_s2p = 90M from (0:inf);
+    parameter real f_c1 = 45G from (0:inf);
+    parameter real f_c2 = 85G from (0:inf);
+    parameter real f_cz = -150G;
+    parameter real v_core = 0.28 from (0:inf);  // limit of the core output
+    parameter real n_core = 4 from [1:inf);
+    parameter real i_be = 1n from [0:inf);      // input junction, beyond its small-signal part
+    parameter real in_density = 14p from [0:inf);   // input noise current, A/sqrt(Hz)
 
     // post amplifier and buffer, open-circuit differential gain from the R_F return
-    parameter real g0 = 8 from (0:inf);
-    parameter real f_p1 = 30G from (0:inf);
-    parameter real f_q1 = 20G from (0:inf);
-    parameter real q_q1 = 0.8 from (0:inf);
-    parameter real f_q2 = 45G from (0:inf);
+    parameter real g0 = 9.6 from (0:inf);
+    parameter real f_p1 = 55G from (0:inf);
+    parameter real f_q1 = 21G from (0:inf);
+    parameter real q_q1 = 0.7 from (0:inf);
+    parameter real f_q2 = 37G from (0:inf);
     parameter real q_q2 = 0.8 from (0:inf);
-    parameter real f_pz1 = -75G;                // zeros; a negative one lies in the right half-plane
+    parameter real f_pz1 = -80G;
     parameter real f_pz2 = 1e15;                // far away unless the fit needs it
-    parameter real v_sat = 0.35 from (0:inf);   // differential limit of the open-circuit output
-    parameter real n_sat = 4 from [1:inf);      // sharpness of that limit
-    parameter real r_out = 5 from (0:inf);      // each follower's source resistance
+    parameter real v_sat = 0.44 from (0:inf);   // limit of the open-circuit output
+    parameter real n_sat = 5 from [1:inf);
+    parameter real r_out = 14 from (0:inf);     // each follower's source resistance
     parameter real vcm = 1.24;
 
-    // offset loop
+    // offset loop: half of the correction at IN, half at the dummy input
     parameter real k_int = 7k from (0:inf);     // correction current rate, A/s per V of output
-    parameter real i_range = 130u from (0:inf);    // DC photocurrent that ends the correction range
+    parameter real i_range = 130u from (0:inf); // DC photocurrent that ends the correction range
     parameter real a_int = 1e4 from (0:inf);    // integrator DC gain
 
     // reference and supply
     parameter real viref = 0.92 from (0:inf);
-    parameter real iref0 = 100u from (0:inf);
-    parameter real idd0 = 26m from [0:inf);
+    parameter real iref0 = 99u from (0:inf);
+    parameter real idd0 = 26m from [0:inf);     // channel supply current at iref0
 
-    real v_in, v_lin, v_open;
+    real v_in, i_corr, v_tia, v_open;
+
+    analog function real limited;
+        input x, level, n;
+        real x, level, n;
+        limited = x / pow(1 + pow(abs(x) / level, n), 1 / n);
+    endfunction
+
+    // ln(1 + exp(z)), written so that it cannot overflow
+    analog function real softplus;
+        input z;
+        real z;
+        softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+    endfunction
+
+    // zero up to +-1, then rising with unit slope, rounded over 0.02
+    analog function real beyond;
+        input x;
+        real x;
+        beyond = 0.02 * (softplus((x - 1) / 0.02) - softplus((-x - 1) / 0.02));
+    endfunction
 
     analog begin
         v_in = V(IN, VSS) - vin0;
 
-        // core, driving R_F back to IN
-        I(s) <+ V(s) + a0 * (v_in + ddt(v_in) / (`M_TWO_PI * f_sz));
-        I(s) <+ ddt(V(s)) / (`M_TWO_PI * f_sp);
-        I(c1) <+ V(c1) - V(s) - ddt(V(s)) / (`M_TWO_PI * f_cz);
+        // core
+        I(s1) <+ V(s1) + a0 * (v_in + ddt(v_in) / (`M_TWO_PI * f_s1z));
+        I(s1) <+ ddt(V(s1)) / (`M_TWO_PI * f_s1p);
+        I(s2) <+ V(s2) - V(s1) - ddt(V(s1)) / (`M_TWO_PI * f_s2z);
+        I(s2) <+ ddt(V(s2)) / (`M_TWO_PI * f_s2p);
+        I(c1) <+ V(c1) - V(s2) - ddt(V(s2)) / (`M_TWO_PI * f_cz);
         I(c1) <+ ddt(V(c1)) / (`M_TWO_PI * f_c1);
-        I(c2) <+ V(c2) - V(c1);
+        I(c2) <+ V(c2) - limited(V(c1), v_core, n_core);
         I(c2) <+ ddt(V(c2)) / (`M_TWO_PI * f_c2);
 
+        // input: R_F to the core output, C_IN behind the base resistance, and
+        // the junction that takes the photocurrent once the core output limits
+        I(IN, VSS) <+ (v_in - V(c2)) / r_f;
         I(IN, b) <+ V(IN, b) / max(r_b, 1m);
         I(b, VSS) <+ c_in * ddt(V(b, VSS));
-        I(IN, VSS) <+ (v_in - V(c2)) / r_f;
+        I(IN, VSS) <+ i_be * (limexp(v_in / $vt) - 1 - v_in / $vt);
         I(IN, VSS) <+ white_noise(in_density * in_density, "input");
 
-        // post amplifier; the output rises for current into IN, and V(c2) falls
-        I(p1) <+ V(p1) + g0 * (V(c2) + ddt(V(c2)) / (`M_TWO_PI * f_pz1));
+        // offset loop: the integrator stops just past the end of the range
+        i_corr = i_range * tanh(V(acc));
+        I(acc) <+ V(acc) / a_int + 1e3 * beyond(V(acc) / 3) - V(OUTP, OUTN);
+        I(acc) <+ ddt(V(acc)) * i_range / k_int;
+        I(IN, VSS) <+ i_corr / 2;
+        v_tia = V(c2) + i_corr / 2 * r_f * a0 / (1 + a0);
+
+        // post amplifier; the output rises for current into IN, and v_tia falls
+        I(p1) <+ V(p1) + g0 * (v_tia + ddt(v_tia) / (`M_TWO_PI * f_pz1));
         I(p1) <+ ddt(V(p1)) / (`M_TWO_PI * f_p1);
         `PAIR(V(p1) + ddt(V(p1)) / (`M_TWO_PI * f_pz2), q1, w1, f_q1, q_q1)
         `PAIR(V(q1), q2, w2, f_q2, q_q2)
 
         // output limit, then the followers
-        v_lin = V(q2);
-        v_open = v_lin / pow(1 + pow(abs(v_lin) / v_sat, n_sat), 1 / n_sat);
+        v_open = limited(V(q2), v_sat, n_sat);
         I(OUTP, VSS) <+ (V(OUTP, VSS) - vcm - v_open / 2) / r_out;
         I(OUTN, VSS) <+ (V(OUTN, VSS) - vcm + v_open / 2) / r_out;
 
-        // offset loop: integrates the output and draws the correction from IN
-        I(acc) <+ V(acc) / a_int - V(OUTP, OUTN);
-        I(acc) <+ ddt(V(acc)) * i_range / k_int;
-        I(IN, VSS) <+ i_range * tanh(V(acc));
-
-        // the supply current follows the reference current
+        // The supply current follows the reference current. The model does
+        // not depend on VDD, so it is not for start-up or supply records.
         I(IREF, VSS) <+ V(IREF, VSS) * iref0 / viref;
         I(VDD, VSS) <+ idd0 * max(V(IREF, VSS), 0) / viref;
     end
