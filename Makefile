@@ -4,8 +4,12 @@ CORNER ?= tt
 VENV := build/venv
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+RECORDS := build/records
+MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
+RECORD_COMMIT = $$(git describe --always --dirty)
+MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py measure/fit.py)
 
-.PHONY: setup test model signoff check typical results tia-block post-amp-block wire-plot layout layout-plot clean
+.PHONY: setup test model signoff check typical results tia-block post-amp-block wire-plot layout layout-plot model-run linearity pulse-train clean
 
 setup: $(VENV)/.done
 
@@ -49,6 +53,27 @@ post-amp-block: setup layout model
 wire-plot: setup layout model
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
 	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, extracted TIA pair (make wire-plot)"
+
+# MODEL RECORDS
+# The model decks run outside signoff, so ngspice loads the compiled model
+# through a .spiceinit of our own.
+
+$(RECORDS)/.spiceinit: build/model/colbond_rx.osdi
+	@mkdir -p $(@D)
+	echo "osdi $(CURDIR)/$<" > $@
+
+model-run: setup model
+	signoff sim $(CONFIG) model --corner tt --at lbw=0.8n -j 2 --out $(RECORDS)/model
+
+linearity: setup layout model-run $(RECORDS)/.spiceinit
+	signoff sim $(CONFIG) linearity_check --corner tt --at ipk=1u,50u,1m -j 2 --out $(RECORDS)/check
+	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/linearity.py $(MODEL_RUN) \
+		$(RECORDS)/check/spec/linearity_check $(RECORDS)/linearity doc/linearity.png \
+		"make linearity at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH; transistors with the extracted TIA pair"
+
+pulse-train: setup model-run $(RECORDS)/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/pulse_train.py $(MODEL_RUN) $(RECORDS)/pulse_train doc/pulse_train.png \
+		"make pulse-train at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH"
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }

@@ -177,6 +177,9 @@ C_IN and core poles; `make post-amp-block CORNER=tt` sweeps the post amplifier
 and buffer; `make wire-plot` redraws the plot above; `make layout` draws the
 TIA pair into `build/layout/tia_pair.gds` (with the kit's KLayout Python in
 `$PYTHON_EXE`), and `make layout-plot` redraws `doc/tia_pair_layout.png`.
+`make linearity` and `make pulse-train` make the long records with the fitted
+model (linearity from 1 uA to 1 mA, and lidar pulse trains); their results
+are kept in `doc/records.rst`.
 
 ## Layout of the repository
 
