@@ -513,3 +513,22 @@ overshoot with 0.88 nH is 8.93% extracted against 8.68% on the schematic at
 ff_cold, and 5.18% against 4.86% at ff_hot (``pulse`` deck, ``signoff
 sim`` with and without ``--schematic``, commit 1a5c777).
 
+
+Model records
+-------------
+
+Model decks on more than one thread
+   Run outside signoff, ngspice ran the compiled model on more than one
+   thread. The 14 model runs of ``make linearity`` took 86 s and 181 s of
+   CPU, which broke the two-core budget of the records. The record scripts
+   now start ngspice with ``OMP_NUM_THREADS=1``, as the sign-off runs do,
+   and the same runs take 31 s.
+
+Settling to 1% decided by the offset loop
+   The first linearity record gave a settling time of 8.9 ns on the model
+   and 19.4 ns on the transistors, at 1 uA and at 50 uA. After a 500 ps
+   pulse both undershoot by 1.1% of the peak, just past the 1% band, so the
+   time is set by how late the undershoot peaks (6 ns on the model, 12 ns on
+   the transistors) and not by the pulse's own fall. The record keeps the 1%
+   figure and adds settling to 2% and the width at half peak, which compare
+   the fast part of the response apart from the loop.
