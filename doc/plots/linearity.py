@@ -7,6 +7,7 @@ run.log), and RUNS_FOLDER where the model decks run.
 """
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -107,7 +108,7 @@ def main(model_run, check_runs, folder, out, title):
         axes.grid(True, which="both", alpha=0.3)
     rows[0].legend(fontsize=8, loc="lower left")
     rows[-1].set_xlabel("photocurrent (uA)")
-    rows[0].set_title(title, fontsize=8)
+    rows[0].set_title(textwrap.fill(title, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -5,6 +5,7 @@ MODEL_RUN is the model bench's run folder (header.spice, model_params.sp), RUNS_
 train decks run.
 """
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -73,7 +74,7 @@ def main(model_run, folder, out, title):
         for key, value in found.items():
             print(f"{name}.{key} = {value:.6g}")
         draw(row, name, found, waveform)
-    figure.suptitle(title, fontsize=8)
+    figure.suptitle(textwrap.fill(title, 130), fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
