@@ -528,7 +528,7 @@ Settling to 1% decided by the offset loop
    The first linearity record gave a settling time of 8.9 ns on the model
    and 19.4 ns on the transistors, at 1 uA and at 50 uA. After a 500 ps
    pulse both undershoot by 1.1% of the peak, just past the 1% band, so the
-   time is set by how late the undershoot peaks (6 ns on the model, 12 ns on
-   the transistors) and not by the pulse's own fall. The record keeps the 1%
+   time is set by how late the undershoot peaks (4 ns after the pulse's end
+   on the model, 11 ns on the transistors) and not by the pulse's own fall. The record keeps the 1%
    figure and adds settling to 2% and the width at half peak, which compare
    the fast part of the response apart from the loop.
