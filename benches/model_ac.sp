@@ -16,7 +16,7 @@ ac dec 50 10k 30g
 let zt = v(outp) - v(outn)
 wrdata model_ac.txt zt
 noise v(outp, outn) ipd lin 600 10meg 6g
-let in_rms_ua = inoise_total*1e6
-print in_rms_ua
+setplot previous
+wrdata model_noise.txt inoise_spectrum
 .endc
 .end

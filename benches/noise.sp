@@ -16,9 +16,6 @@ set wr_vecnames
 noise v(outp, outn) ipd lin 600 10meg 6g
 setplot previous
 wrdata noise_density.txt inoise_spectrum
-setplot noise2
-let in_rms_ua = inoise_total * 1e6
-print in_rms_ua
 .endc
 .include op_check.sp
 .end

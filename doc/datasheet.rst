@@ -196,15 +196,17 @@ Verilog-A model
 ports, compiled by ``make model`` with OpenVAF into
 ``build/model/colbond_rx.osdi``. It is written as the channel's equations:
 
-- the TIA core as a gain to the R_F return with a gain step near 150 MHz,
-  two poles and a right half-plane zero, fed back through R_F, with C_IN
-  behind the input device's base resistance;
+- the TIA core as a gain to the R_F return with two gain steps below 1 GHz,
+  two poles, a right half-plane zero and an output limit, fed back through
+  R_F, with C_IN behind the input device's base resistance and the input
+  junction that takes the photocurrent once the core output limits;
 - the post amplifier and buffer as a gain with a real pole, two pole pairs
   and their zeros, followed by an output limit of fitted sharpness and the
   followers' source resistance;
 - the offset loop as an integrator whose rate is set by the channel's low
-  cut-off, with a correction range of 130 uA of DC photocurrent (a value
-  taken from the DC photocurrent runs below, not fitted at each corner);
+  cut-off and whose correction goes half to IN and half through the dummy
+  TIA, with the range of the steered correction pair, and an integrator
+  state that stops at the end of that range;
 - the supply current, which follows the reference current;
 - a white input noise current sized so that the model gives the channel's
   integrated input noise from 10 MHz to 6 GHz.
@@ -218,10 +220,10 @@ the compiled file in ngspice (``osdi`` in ``.spiceinit``), include that card
 and instantiate ``nrx IN OUTP OUTN IREF VDD VSS colbond_fit``.
 
 The model does not carry the HBT self-heating tail that follows a pulse
-(about 0.6% two nanoseconds after a 50 uA pulse), the limit of the TIA core
-itself near 1 mA of photocurrent, its dependence on the supply voltage, or
-its start-up. Its input noise is white, so the shape of the noise density
-is not modelled, only its integral.
+(about 0.6% two nanoseconds after a 50 uA pulse), the channel's dependence
+on the supply voltage, or its start-up, so it is not meant for supply or
+start-up records. Its input noise is white, so only the integral of the
+noise density is modelled, not its shape.
 
 No logic
 --------

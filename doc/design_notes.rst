@@ -580,6 +580,41 @@ The planted post amplifier fault stopped the bench
    model transimpedance of 56.4 dBohm (56.3 on the transistors) at ff_hot
    with 0.72 nH, and the row model_zt fails.
 
+The review of the first model (design review, cases M1 to M11) led to the
+model as it stands. Its rework met the failures below, at the commits named.
+
+Core fit from 100 MHz failed at ff_cold
+   At ff_cold the core's gain is 6.2 at 1 MHz, 8.15 at 30 MHz and 6.7 at
+   1 GHz, and a fit that starts at 100 MHz sits on that hump: 0.219 dB
+   against the 0.2 dB bound (commit 1cf2f70), so every model row was
+   unmeasured there. The core is now fitted from 1 MHz with two gain steps
+   (0.05 to 0.1 dB at the five corners), which also gives the model the
+   core's DC gain near 6 and the pulse tail its right sign.
+
+A DC sweep for the correction range stopped at ff_cold
+   Sweeping DC photocurrent to 300 uA to find where the output leaves its
+   offset stopped at 185 uA at ff_cold with a convergence failure in a
+   dummy follower. The range now comes from the steered pair's share of its
+   tail at 0 and 50 uA, which grows in proportion (122 uA at tt).
+
+Core limit sharpness ran to 1034
+   The core's output is linear up to a sharp knee that only the 1 mA pulse
+   reaches, so the limit fit drove its sharpness to 1034 at ss_hot, and the
+   model's operating point in the photodiode fixture then failed at ss_hot
+   and ff_hot. The sharpness is now bounded at 20, the limit function is
+   written so that no power of it can overflow, and the core's limit is
+   held to 5% (3.7% at ss_hot) because the output limit sets every level
+   from 200 uA up.
+
+ngspice's integrated input noise was nan at ss_cold
+   With the noise deck swept linearly to reach 6 GHz, ngspice's
+   ``inoise_total`` came out as nan at ss_cold with 0.72 nH, and with a
+   logarithmic sweep started at 9.96 MHz, so that 6 GHz lies on its grid, it
+   came out as 10.8 uA. ngspice integrates every noise source on its own
+   between sweep points, and at ss_cold some source makes that fail. The
+   noise row is now integrated from the written input-referred spectrum by
+   the deck's post script: 0.924 uA at ss_cold with 0.72 nH.
+
 Datasheet plots
 ---------------
 

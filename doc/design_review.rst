@@ -6,7 +6,10 @@ through it. A second review of the plan added three cases (S1 to S3). The
 sign-off runs of the first whole channel (commit 34815f9, schematic, every
 corner) were then read with their waveforms, which gave cases C1 to C5.
 Closing the corners added the crossing cases X1 to X4, and the plan for the
-drawn TIA pair was reviewed for cases L1 to L5. The table keeps each case
+drawn TIA pair was reviewed for cases L1 to L5. The first Verilog-A model and
+its bench (commit 1cf2f70) were reviewed by working cases through the model
+alone in ngspice and refitting it from stored block runs, which gave cases
+M1 to M11. The table keeps each case
 that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
@@ -237,3 +240,89 @@ in ``signoff/``; "design bench" means a make target with no row.
      - Rows left unmet, with their figures, and the listed test miss may
        stay open.
      - ``signoff/pending``.
+   * - M1
+     - The core fit starts at 100 MHz, on the core's gain hump, and misses
+       its 0.2 dB bound at ff_cold (0.219 dB), so every model row is
+       unmeasured there.
+     - high
+     - The core is fitted from 1 MHz with two gain steps below 1 GHz
+       (four poles, three zeros).
+     - rows model_bw, model_zt, model_fl, model_pulse50 to model_pulse500
+       and op_model at every corner.
+   * - M2
+     - The model corrects a symmetric 100 uA at IN alone and holds IN
+       still, where the transistors steer half of the correction to the
+       dummy input and hold the output to about 130 uA of DC
+       photocurrent (ss_cold: 0.37 mV against 78 mV at 120 uA).
+     - medium
+     - Half of the correction at IN and half through the dummy's
+       transimpedance; the range from the steered pair's share of its
+       tail at 0 and 50 uA of DC photocurrent.
+     - ``model`` bench (range_ua at every corner); ``make dc-range``.
+   * - M3
+     - The integrator node has only a leak, so after a 50 us overload the
+       model takes 39 us to recover against 0.36 us on the transistors,
+       whose integrator stops at the supply.
+     - medium
+     - The integrator state stops just past the end of the correction
+       range.
+     - a model run of 1 mA DC photocurrent released after 50 us, in the
+       design notes.
+   * - M4
+     - The core has no limit, so at 1 mA the model's core output swings
+       515 mV against 300 mV and its output stays beyond 10 mV for 2.5 ns
+       after the pulse.
+     - medium
+     - A core output limit fitted to the pulse levels of the block run,
+       and an input junction that takes the rest of the photocurrent,
+       sized from the rise of IN at 1 mA.
+     - ``make linearity`` (model against transistors at 1 uA, 50 uA and
+       1 mA).
+   * - M5
+     - With the integrator rate four times too high, every model row still
+       passes, and two of the pulse rows compare levels the limit was
+       fitted to.
+     - medium
+     - The model's low cut-off in the photodiode fixture is compared with
+       the transistors', and pulses of 100 and 300 uA that no fit uses are
+       compared too.
+     - rows model_fl, model_pulse100 and model_pulse300.
+   * - M6
+     - The white input noise matches the 6 GHz integral by construction,
+       but its shape does not (23% high integrated to 1 GHz).
+     - low
+     - None in the model; the datasheet says that only the integral is
+       modelled.
+     - the datasheet's model section.
+   * - M7
+     - The model gives full gain with VDD at zero.
+     - low
+     - None; the model and the datasheet say that it is not for start-up
+       or supply records.
+     - the datasheet's model section.
+   * - M8
+     - The supply current counted the fixture's 100 uA reference twice.
+     - low
+     - The channel's supply current less the reference source, and the
+       IREF pin current from the operating point.
+     - a test of the parameter mapping on synthetic block data.
+   * - M9
+     - The model carried the 100 MHz core gain down to DC, so its pulse
+       tail had the wrong sign.
+     - low
+     - Fixed with M1, which fits the core's gain at DC.
+     - ``make linearity`` (settling after the pulse).
+   * - M10
+     - The block deck does not depend on the wire, yet runs at both wire
+       lengths of every corner, about 12 CPU-minutes of a CI run.
+     - low
+     - None: benches share no results. The cost is recorded with the CI
+       time.
+     - the CI time of the sign-off runs.
+   * - M11
+     - No test covers the fits that the bench runs or its mapping to model
+       parameters.
+     - low
+     - The fitting moved into a module with tests on synthetic block data
+       (two gain steps, pole pairs, both limits, the junction, the range).
+     - ``tests/test_channel.py``.

@@ -81,7 +81,10 @@ def fit_channel(op, ac, zout, tran, temp_c):
     smallest, largest = FITTED[0], FITTED[-1]
     v_sat, n_sat = fit.fit_limit([post_amp.gain * fb_levels[a] for a in FITTED], [out_levels[a] for a in FITTED])
     core_slope = fb_levels[smallest] / smallest
-    v_core, n_core = fit.fit_limit([core_slope * a for a in FITTED], [fb_levels[a] for a in FITTED])
+    # The core stays linear up to a sharp knee that the bounded sharpness rounds
+    # by a few percent; the output limit, not the core's, sets every level
+    # from 200 uA up, so the core's limit is held to 5%.
+    v_core, n_core = fit.fit_limit([core_slope * a for a in FITTED], [fb_levels[a] for a in FITTED], max_error=0.05)
     v_t = 8.617333e-5 * (temp_c + 273.15)
     x = in_levels[largest] / v_t
     i_junction = largest - (in_levels[largest] - fb_levels[largest]) / r_f

@@ -167,6 +167,9 @@ def follower_resistance(z_diff, load_ohm):
     return float(0.5 / conductance)
 
 
+MAX_SHARPNESS = 20
+
+
 def fit_limit(drive, level, max_error=0.03):
     """(v_sat, n) of level = drive / (1 + |drive/v_sat|^n)^(1/n), from the levels of a set of drives.
 
@@ -188,11 +191,14 @@ def fit_limit(drive, level, max_error=0.03):
         v_sat, n = np.exp(x)
         return drive / (1 + (drive / v_sat) ** n) ** (1 / n)
 
+    # The sharpness is bounded, because a limit seen at one drive alone would run it to
+    # hundreds, a knee so sharp that the model's operating point no longer converges.
     start = np.log([np.max(level), 4.0])
-    result = optimize.least_squares(lambda x: limited(x) / level - 1, start, method="lm")
+    bounds = ([-np.inf, 0.0], [np.inf, np.log(MAX_SHARPNESS)])
+    result = optimize.least_squares(lambda x: limited(x) / level - 1, start, bounds=bounds)
     error = float(np.max(np.abs(limited(result.x) / level - 1)))
     v_sat, n = np.exp(result.x)
-    if error > max_error or n < 1:
+    if error > max_error:
         raise MeasureError(f"the limit fit (v_sat {v_sat:.4g}, n {n:.3g}) misses a level by {100 * error:.3g}%")
     return float(v_sat), float(n)
 

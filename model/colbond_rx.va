@@ -2,7 +2,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// A pole pair y/x = 1/(1 + s/(q w0) + s^2/w0^2) on the internal nodes y and w.
+// A pole pair y/x = 1/(1 + s/(q w0) + s^2/w0^2) on the internal nodes y and
+// w, where w = s y/w0.
 `define PAIR(x, y, w, f0, q) \
     I(y) <+ ddt(V(y)) / (`M_TWO_PI * (f0)) - V(w); \
     I(w) <+ ddt(V(w)) / (`M_TWO_PI * (f0)) - (x) + V(y) + V(w) / (q);
@@ -57,12 +58,16 @@ module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
     parameter real iref0 = 99u from (0:inf);
     parameter real idd0 = 26m from [0:inf);     // channel supply current at iref0
 
-    real v_in, i_corr, v_tia, v_open;
+    real v_in, x_s1, x_s2, x_c1, i_corr, v_tia, x_p1, v_open;
 
+    // x / (1 + |x/level|^n)^(1/n), written so that it cannot overflow
     analog function real limited;
         input x, level, n;
         real x, level, n;
-        limited = x / pow(1 + pow(abs(x) / level, n), 1 / n);
+        if (abs(x) < level)
+            limited = x / pow(1 + pow(abs(x) / level, n), 1 / n);
+        else
+            limited = (x > 0 ? level : -level) / pow(1 + pow(level / abs(x), n), 1 / n);
     endfunction
 
     // ln(1 + exp(z)), written so that it cannot overflow
@@ -82,15 +87,14 @@ module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
     analog begin
         v_in = V(IN, VSS) - vin0;
 
-        // core
-        I(s1) <+ V(s1) + a0 * (v_in + ddt(v_in) / (`M_TWO_PI * f_s1z));
-        I(s1) <+ ddt(V(s1)) / (`M_TWO_PI * f_s1p);
-        I(s2) <+ V(s2) - V(s1) - ddt(V(s1)) / (`M_TWO_PI * f_s2z);
-        I(s2) <+ ddt(V(s2)) / (`M_TWO_PI * f_s2p);
-        I(c1) <+ V(c1) - V(s2) - ddt(V(s2)) / (`M_TWO_PI * f_cz);
-        I(c1) <+ ddt(V(c1)) / (`M_TWO_PI * f_c1);
-        I(c2) <+ V(c2) - limited(V(c1), v_core, n_core);
-        I(c2) <+ ddt(V(c2)) / (`M_TWO_PI * f_c2);
+        // core; a zero is its stage's direct share beside the pole's low-pass
+        I(s1) <+ V(s1) - v_in + ddt(V(s1)) / (`M_TWO_PI * f_s1p);
+        x_s1 = a0 * (f_s1p / f_s1z * v_in + (1 - f_s1p / f_s1z) * V(s1));
+        I(s2) <+ V(s2) - x_s1 + ddt(V(s2)) / (`M_TWO_PI * f_s2p);
+        x_s2 = f_s2p / f_s2z * x_s1 + (1 - f_s2p / f_s2z) * V(s2);
+        I(c1) <+ V(c1) - x_s2 + ddt(V(c1)) / (`M_TWO_PI * f_c1);
+        x_c1 = f_c1 / f_cz * x_s2 + (1 - f_c1 / f_cz) * V(c1);
+        I(c2) <+ V(c2) + limited(x_c1, v_core, n_core) + ddt(V(c2)) / (`M_TWO_PI * f_c2);
 
         // input: R_F to the core output, C_IN behind the base resistance, and
         // the junction that takes the photocurrent once the core output limits
@@ -108,10 +112,10 @@ module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
         v_tia = V(c2) + i_corr / 2 * r_f * a0 / (1 + a0);
 
         // post amplifier; the output rises for current into IN, and v_tia falls
-        I(p1) <+ V(p1) + g0 * (v_tia + ddt(v_tia) / (`M_TWO_PI * f_pz1));
-        I(p1) <+ ddt(V(p1)) / (`M_TWO_PI * f_p1);
-        `PAIR(V(p1) + ddt(V(p1)) / (`M_TWO_PI * f_pz2), q1, w1, f_q1, q_q1)
-        `PAIR(V(q1), q2, w2, f_q2, q_q2)
+        I(p1) <+ V(p1) - v_tia + ddt(V(p1)) / (`M_TWO_PI * f_p1);
+        x_p1 = -g0 * (f_p1 / f_pz1 * v_tia + (1 - f_p1 / f_pz1) * V(p1));
+        `PAIR(x_p1, q1, w1, f_q1, q_q1)
+        `PAIR(V(q1) + f_q1 / f_pz2 * V(w1), q2, w2, f_q2, q_q2)
 
         // output limit, then the followers
         v_open = limited(V(q2), v_sat, n_sat);
