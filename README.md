@@ -13,7 +13,16 @@ Every block is a hand-written SPICE subcircuit on the kit's devices
 (npn13G2, HV MOS, rppd, cap_cmim). The TIA core and its dummy, with their
 feedback resistors, are drawn as a matched pair by a klayout.db script, and
 the channel benches simulate that pair from its extracted layout. Every
-figure below comes from ngspice runs of the transistor-level channel.
+figure below comes from ngspice runs of the transistor-level channel, except
+the rows named model, which compare the channel's Verilog-A model with the
+transistors.
+
+The channel's product datasheet is [doc/datasheet.rst](doc/datasheet.rst):
+ports, operating conditions, electrical characteristics over the five
+corners, typical curves and the model. The channel has no logic. Its bias
+comes from the IREF pin and nothing in it is switched, trimmed or
+configured, so signoff's logic, Liberty and timing checks do not apply, and
+no digital implementation flow is run.
 
 ## Block diagram
 
@@ -151,11 +160,26 @@ on the circuits of commit 6f658a2; the curve without a wire uses 1 pH):
 
 ![Transimpedance for several bond-wire inductances](doc/wire_sweep.png)
 
+## Verilog-A model
+
+`model/colbond_rx.va` models the channel with the ports of colbond_rx, and
+`make model` compiles it with OpenVAF into `build/model/colbond_rx.osdi`.
+Its poles and its offset-loop integrator are built with `ddt` on internal
+nodes. Its parameters are not fixed in the source: the sign-off's `model`
+bench fits them at each corner to block runs of the transistor channel
+(the TIA pair extracted), writes the fitted card into its run folder, and
+compares the model with the transistors in the photodiode fixture. The
+rows model_bw (the specification's 10%), model_zt, model_fl and
+model_pulse50 to model_pulse500 hold that comparison. Records too long for
+the sign-off runs are made with the model and kept in
+[doc/records.rst](doc/records.rst).
+
 ## Getting started
 
 The project needs ngspice with the IHP SG13G2 models under `$PDK_ROOT`,
-Python 3 with `venv`, a Python with KLayout's `klayout` module named by
-`$PYTHON_EXE` (for the kit's PCells), and the sign-off command `signoff`,
+OpenVAF (for the model), Python 3 with `venv`, a Python with KLayout's
+`klayout` module named by `$PYTHON_EXE` (for the kit's PCells), and the
+sign-off command `signoff`,
 which judges the channel. `signoff` is a tool of this machine's image, not part of this
 repository; its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -182,16 +206,18 @@ electrical characteristics from the runs that `make signoff` left, and
 `make datasheet-run` makes those runs first.
 `make linearity` and `make pulse-train` make the long records with the fitted
 model (linearity from 1 uA to 1 mA, and lidar pulse trains); their results
-are kept in `doc/records.rst`.
+are kept in `doc/records.rst`. `make dc-range CORNER=tt` runs the offset
+deck with 0 to 75 uA of DC photocurrent.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the SPICE subcircuits |
+| model/ | the Verilog-A model of the channel |
 | layout/ | the script that draws the TIA pair |
 | benches/ | ngspice decks, the photodiode model and the post scripts |
-| measure/ | Python measurement code (bandwidth, peaking, overshoot, settling, phase margin, device stress) |
+| measure/ | Python measurement code (bandwidth, peaking, overshoot, settling, phase margin, device stress, noise, the model's fits) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests and planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, model records, design review, design notes, plots |
