@@ -21,8 +21,12 @@ PLATEAU = 0.15e-9  # the end of each pulse, averaged for its level
 # pairs. Its stage 2 emitter zero lies far above the band unless the
 # degeneration is large, so a second zero is fitted only where one is not
 # enough. The post amplifier is fitted above the offset loop.
-CORE_FIT = dict(poles=4, zeros=3, band=(1e6, 60e9), max_error_db=0.2, max_error_deg=3.0)
-POST_FIT = dict(poles=1, pairs=2, band=(300e6, 30e9), max_error_db=0.2, max_error_deg=3.0)
+# The fits and limits always give the model; their errors are figures that
+# rows hold to the bounds, so that a circuit the model fits badly is
+# measured and fails a row rather than stopping the bench.
+FIT_BOUNDS = dict(max_error_db=0.2, max_error_deg=3.0)
+CORE_FIT = dict(poles=4, zeros=3, band=(1e6, 60e9), **FIT_BOUNDS, strict=False)
+POST_FIT = dict(poles=1, pairs=2, band=(300e6, 30e9), **FIT_BOUNDS, strict=False)
 POST_ZEROS = (1, 2)
 FAR_ZERO_HZ = 1e15
 INPUT_BAND = (1e9, 30e9)
@@ -36,13 +40,18 @@ def plateaus(t, v):
             - step.window_mean(t, v, start - 0.3e-9, start) for amplitude, start in PULSES.items()}
 
 
+def within(result):
+    return result.error_db <= FIT_BOUNDS["max_error_db"] and result.error_deg <= FIT_BOUNDS["max_error_deg"]
+
+
 def fit_post_amp(f, gain):
+    """The first order in POST_ZEROS that fits within the bounds, else the one that misses least."""
+    fits = []
     for zeros in POST_ZEROS:
-        try:
-            return fit.fit_poles(f, gain, zeros=zeros, **POST_FIT)
-        except MeasureError as error:
-            miss = error
-    raise miss
+        fits.append(fit.fit_poles(f, gain, zeros=zeros, **POST_FIT))
+        if within(fits[-1]):
+            return fits[-1]
+    return min(fits, key=lambda result: result.error_db)
 
 
 def correction_range(ia0, ia50, total):
@@ -79,12 +88,11 @@ def fit_channel(op, ac, zout, tran, temp_c):
     t, tran_in, tran_fb, tran_out = tran
     in_levels, fb_levels, out_levels = plateaus(t, tran_in), plateaus(t, tran_fb), plateaus(t, tran_out)
     smallest, largest = FITTED[0], FITTED[-1]
-    v_sat, n_sat = fit.fit_limit([post_amp.gain * fb_levels[a] for a in FITTED], [out_levels[a] for a in FITTED])
+    v_sat, n_sat, out_error = fit.fit_limit([post_amp.gain * fb_levels[a] for a in FITTED],
+                                            [out_levels[a] for a in FITTED], strict=False)
     core_slope = fb_levels[smallest] / smallest
-    # The core stays linear up to a sharp knee that the bounded sharpness rounds
-    # by a few percent; the output limit, not the core's, sets every level
-    # from 200 uA up, so the core's limit is held to 5%.
-    v_core, n_core = fit.fit_limit([core_slope * a for a in FITTED], [fb_levels[a] for a in FITTED], max_error=0.05)
+    v_core, n_core, core_error = fit.fit_limit([core_slope * a for a in FITTED],
+                                               [fb_levels[a] for a in FITTED], strict=False)
     v_t = 8.617333e-5 * (temp_c + 273.15)
     x = in_levels[largest] / v_t
     i_junction = largest - (in_levels[largest] - fb_levels[largest]) / r_f
@@ -117,6 +125,8 @@ def fit_channel(op, ac, zout, tran, temp_c):
         "post_gain_db": 20 * np.log10(-post_amp.gain), "post_q1_ghz": f_q1 / 1e9, "post_q2_ghz": f_q2 / 1e9,
         "out_limit_mv": v_sat * 1e3, "r_out_ohm": r_out, "fl_mhz": fl / 1e6,
         "range_ua": params["i_range"] * 1e6, "idd_ma": op["idd_ma"],
-        "core_fit_db": core.error_db, "post_fit_db": post_amp.error_db,
+        "fit_error_db": max(core.error_db, post_amp.error_db),
+        "fit_error_deg": max(core.error_deg, post_amp.error_deg),
+        "out_limit_error_pct": 100 * out_error, "core_limit_error_pct": 100 * core_error,
     }
     return params, figures, out_levels

@@ -31,12 +31,13 @@ class PoleFit:
         return h
 
 
-def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_error_deg=3.0):
+def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_error_deg=3.0, strict=True):
     """Fit real poles, pole pairs and real zeros to the response h(f) within band = (low, high) Hz.
 
     The fit minimises log-magnitude and phase errors together. It fails when the
-    data are unfit for it or when its largest error exceeds either bound, so a
-    response of higher order than asked for is refused, not approximated.
+    data are unfit for it and, if strict, when its largest error exceeds either
+    bound, so a response of higher order than asked for is refused, not
+    approximated. Otherwise the best fit comes back with its errors.
     """
     f, h = paired(f, h, "response", complex)
     if np.any(h == 0):
@@ -100,7 +101,7 @@ def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_
 
     fit = unpack(best.x)
     error_db, error_deg = (float(error) for error in errors(best.x))
-    if error_db > max_error_db or error_deg > max_error_deg:
+    if strict and (error_db > max_error_db or error_deg > max_error_deg):
         raise MeasureError(
             f"{poles} poles, {pairs} pairs and {zeros} zeros miss the response by up to {error_db:.3g} dB and "
             f"{error_deg:.3g} deg between {low:.4g} and {high:.4g} Hz (allowed {max_error_db:g} dB, {max_error_deg:g} deg)")
@@ -170,11 +171,12 @@ def follower_resistance(z_diff, load_ohm):
 MAX_SHARPNESS = 20
 
 
-def fit_limit(drive, level, max_error=0.03):
-    """(v_sat, n) of level = drive / (1 + |drive/v_sat|^n)^(1/n), from the levels of a set of drives.
+def fit_limit(drive, level, max_error=0.03, strict=True):
+    """(v_sat, n, error) of level = drive / (1 + |drive/v_sat|^n)^(1/n), from the levels of a set of drives.
 
-    The largest drive must be compressed by a tenth or more, or the limit is not in the
-    data. The fit fails when it misses any level by more than max_error of that level.
+    error is the largest miss of a level, as a share of it. If strict, the largest drive
+    must be compressed by a tenth or more, or the limit is not in the data, and the fit
+    fails when error exceeds max_error.
     """
     drive, level = np.asarray(drive, dtype=float), np.asarray(level, dtype=float)
     if drive.ndim != 1 or drive.shape != level.shape or drive.size < 3:
@@ -184,7 +186,7 @@ def fit_limit(drive, level, max_error=0.03):
     if np.any(drive == 0) or np.any(np.sign(drive) != np.sign(level)):
         raise MeasureError("every drive must be non-zero and give a level of its own sign")
     drive, level = np.abs(drive), np.abs(level)
-    if np.max(drive) < 1.1 * np.max(level):
+    if strict and np.max(drive) < 1.1 * np.max(level):
         raise MeasureError(f"the largest drive {np.max(drive):.4g} is not compressed by a tenth (level {np.max(level):.4g})")
 
     def limited(x):
@@ -198,7 +200,7 @@ def fit_limit(drive, level, max_error=0.03):
     result = optimize.least_squares(lambda x: limited(x) / level - 1, start, bounds=bounds)
     error = float(np.max(np.abs(limited(result.x) / level - 1)))
     v_sat, n = np.exp(result.x)
-    if error > max_error:
+    if strict and error > max_error:
         raise MeasureError(f"the limit fit (v_sat {v_sat:.4g}, n {n:.3g}) misses a level by {100 * error:.3g}%")
-    return float(v_sat), float(n)
+    return float(v_sat), float(n), error
 

@@ -102,9 +102,15 @@ def test_integrator_rate_follows_the_low_cut_off(nominal):
     assert fast["k_int"] / nominal[0]["k_int"] == pytest.approx(2.0, rel=0.1)
 
 
-def test_a_core_that_does_not_limit_fails():
-    with pytest.raises(MeasureError, match="not compressed"):
-        fitted(tran=pulses(in_rise_1ma=0.076, core_limit=None))
+def test_fit_errors_are_figures():
+    _, figures, _ = fitted()
+    assert figures["fit_error_db"] < 0.01 and figures["fit_error_deg"] < 0.2
+    assert figures["out_limit_error_pct"] < 1 and figures["core_limit_error_pct"] < 1
+    # a post amplifier of higher order than the fit is measured, not refused
+    f, v_in, v_fb, v_out = small_signal()
+    jf = 1j * f
+    _, worse, _ = fitted(ac=(f, v_in, v_fb, v_out / ((1 + jf / 9e9) * (1 + jf / 12e9))))
+    assert worse["fit_error_db"] > 0.2
 
 
 def test_a_pair_with_no_range_fails():

@@ -52,6 +52,11 @@ def test_too_low_an_order_is_refused():
         fit.fit_poles(F, post_amp(F), poles=1, band=(3e8, 40e9))
 
 
+def test_too_low_an_order_gives_its_error_when_not_strict():
+    result = fit.fit_poles(F, post_amp(F), poles=1, band=(3e8, 40e9), strict=False)
+    assert result.error_db > 1 and result.error_deg > 10
+
+
 def test_garbled_responses_fail():
     h = core(F)
     broken = h.copy()
@@ -105,8 +110,9 @@ def limited(drive, v_sat=0.35, n=5.0):
 
 def test_the_output_limit_comes_back():
     drive = np.array([0.018, 0.18, 0.72, 1.8, 2.1])
-    assert fit.fit_limit(drive, limited(drive)) == pytest.approx((0.35, 5.0), rel=1e-4)
-    assert fit.fit_limit(-drive, limited(-drive)) == pytest.approx((0.35, 5.0), rel=1e-4)
+    assert fit.fit_limit(drive, limited(drive))[:2] == pytest.approx((0.35, 5.0), rel=1e-4)
+    assert fit.fit_limit(-drive, limited(-drive))[:2] == pytest.approx((0.35, 5.0), rel=1e-4)
+    assert fit.fit_limit(drive, limited(drive))[2] < 1e-6
 
 
 def test_a_limit_outside_the_data_or_of_the_wrong_sign_fails():
@@ -118,6 +124,8 @@ def test_a_limit_outside_the_data_or_of_the_wrong_sign_fails():
         fit.fit_limit(drive, -limited(drive))
     with pytest.raises(MeasureError):
         fit.fit_limit(drive, limited(drive)[:-1])
+    garbled = np.minimum(drive, 0.35) * np.array([1.0, 1.0, 0.7, 1.0])
     with pytest.raises(MeasureError, match="misses a level"):
-        fit.fit_limit(drive, np.minimum(drive, 0.35) * np.array([1.0, 1.0, 0.7, 1.0]))
+        fit.fit_limit(drive, garbled)
+    assert fit.fit_limit(drive, garbled, strict=False)[2] > 0.03
 
