@@ -118,3 +118,29 @@ def _through_half(t, share, k):
     if k == 0:
         return t[0]
     return t[k - 1] + (0.5 - share[k - 1]) / (share[k] - share[k - 1]) * (t[k] - t[k - 1])
+
+
+# OVERLOAD
+
+OVERLOAD_WINDOW_S = 200e-9
+OVERLOAD_GUARD_S = 100e-9
+
+
+def recovery(t, y, t_on, t_off, band):
+    """(baseline, level, recovery time) of an overload applied from t_on to t_off, both at half height.
+
+    The baseline is the mean over OVERLOAD_WINDOW_S that ends OVERLOAD_GUARD_S before t_on, and the
+    level the mean over the same window before t_off, less the baseline. The recovery time runs from
+    t_off until y stays within band of the baseline.
+    """
+    t, y = paired(t, y, "waveform")
+    if not t_on + OVERLOAD_WINDOW_S + OVERLOAD_GUARD_S <= t_off:
+        raise MeasureError(f"an overload from {t_on:.4g} to {t_off:.4g} s is too short for its level window")
+    if not band > 0:
+        raise MeasureError("the recovery band must be positive")
+    lead = OVERLOAD_WINDOW_S + OVERLOAD_GUARD_S
+    base = step.window_mean(t, y, t_on - lead, t_on - OVERLOAD_GUARD_S)
+    level = step.window_mean(t, y, t_off - lead, t_off - OVERLOAD_GUARD_S) - base
+    if not abs(level) > band:
+        raise MeasureError(f"the overload moves the output by {level:.4g} V, which is not beyond the {band:.4g} V band")
+    return base, level, step.settling_time(t, y, base, band, t_off)

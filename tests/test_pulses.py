@@ -225,3 +225,88 @@ def test_half_width_without_a_pulse_fails():
         pulses.half_width(t, y, 0.0, 0.1, 2e-9)
     with pytest.raises(MeasureError):
         pulses.half_width(t[t < 1.4e-9], y[t < 1.4e-9], 0.0, 0.1, 0.0)
+
+
+# OVERLOAD
+
+OVERLOAD_ON, OVERLOAD_OFF = 1e-6, 6e-6
+
+
+def overload(t, base, level, tau, undershoot=0.0, tail_tau=2e-6):
+    """A flat overload from OVERLOAD_ON to OVERLOAD_OFF, then a decay of tau and a slow undershoot."""
+    after = np.clip(t - OVERLOAD_OFF, 0, None)
+    release = level * np.exp(-after / tau) - undershoot * np.exp(-after / tail_tau)
+    inside = (t >= OVERLOAD_ON) & (t < OVERLOAD_OFF)
+    return base + np.where(t >= OVERLOAD_OFF, release, np.where(inside, level, 0.0))
+
+
+@pytest.mark.parametrize("level", [0.3, -0.3])
+def test_recovery_of_an_exponential_release(level):
+    t = np.arange(16001) * 1e-9
+    base, found, recovery = pulses.recovery(t, overload(t, 0.002, level, 100e-9), OVERLOAD_ON, OVERLOAD_OFF, 0.01)
+    assert base == pytest.approx(0.002, abs=1e-9)
+    assert found == pytest.approx(level, rel=1e-9)
+    assert recovery == pytest.approx(100e-9 * math.log(30), rel=1e-3)
+
+
+def test_recovery_waits_for_an_undershoot_past_the_band():
+    t = np.arange(16001) * 1e-9
+    y = overload(t, 0.0, 0.3, 100e-9, undershoot=0.03)
+    recovery = pulses.recovery(t, y, OVERLOAD_ON, OVERLOAD_OFF, 0.01)[2]
+
+    def excess(x):
+        return 0.03 * math.exp(-x / 2e-6) - 0.3 * math.exp(-x / 100e-9) - 0.01
+
+    assert recovery == pytest.approx(optimize.brentq(excess, 1e-6, 8e-6), rel=1e-4)
+    assert recovery == pytest.approx(2e-6 * math.log(3), rel=0.01)
+
+
+def test_garbled_overloads_fail():
+    t = np.arange(16001) * 1e-9
+    y = overload(t, 0.0, 0.3, 100e-9)
+    with pytest.raises(MeasureError):
+        pulses.recovery(t, y, OVERLOAD_OFF, OVERLOAD_ON, 0.01)  # edges swapped
+    with pytest.raises(MeasureError):
+        pulses.recovery(t, np.zeros_like(t), OVERLOAD_ON, OVERLOAD_OFF, 0.01)  # output does not move
+    with pytest.raises(MeasureError):
+        pulses.recovery(t, np.where(t > 7e-6, np.nan, y), OVERLOAD_ON, OVERLOAD_OFF, 0.01)
+    with pytest.raises(MeasureError):
+        pulses.recovery(t[t < 6.2e-6], y[t < 6.2e-6], OVERLOAD_ON, OVERLOAD_OFF, 0.01)  # not back at the end
+    with pytest.raises(MeasureError):
+        pulses.recovery(t[t > 0.8e-6], y[t > 0.8e-6], OVERLOAD_ON, OVERLOAD_OFF, 0.01)  # no baseline window
+    with pytest.raises(MeasureError):
+        pulses.recovery(t, y, OVERLOAD_ON, OVERLOAD_OFF, 0.0)
+
+
+def write_overload_run(folder, y, t):
+    folder.mkdir(parents=True)
+    rows = "\n".join(f"{time:.9e} {value:.9e}" for time, value in zip(t, y))
+    (folder / "overload_check.txt").write_text(f"time vout\n{rows}\n")
+    (folder / "run.log").write_text(f"t_on = {OVERLOAD_ON:g}\nt_off = {OVERLOAD_OFF:g}\n")
+
+
+def test_overload_record_reads_the_transistor_run(tmp_path):
+    import overload as record
+
+    t = np.arange(16001) * 1e-9
+    write_overload_run(tmp_path / "tt", overload(t, 0.001, 0.34, 200e-9), t)
+    found, _ = record.transistor_run(tmp_path)
+    assert found["held_us"] == pytest.approx(5.0, rel=1e-9)
+    assert found["baseline_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert found["level_mv"] == pytest.approx(340.0, rel=1e-6)
+    assert found["recovery_ns"] == pytest.approx(200 * math.log(34), rel=1e-3)
+
+
+def test_overload_record_without_one_run_or_with_a_garbled_log_fails(tmp_path):
+    import overload as record
+
+    t = np.arange(16001) * 1e-9
+    with pytest.raises(MeasureError):
+        record.transistor_run(tmp_path)
+    write_overload_run(tmp_path / "tt", overload(t, 0.0, 0.34, 200e-9), t)
+    (tmp_path / "tt" / "run.log").write_text("t_on = 1e-06\nt_off = six\n")
+    with pytest.raises(MeasureError):
+        record.transistor_run(tmp_path)
+    write_overload_run(tmp_path / "ff_cold", overload(t, 0.0, 0.34, 200e-9), t)
+    with pytest.raises(MeasureError):
+        record.transistor_run(tmp_path)
