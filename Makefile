@@ -7,9 +7,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RECORDS := build/records
 MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
 RECORD_COMMIT = $$(git describe --always --dirty)
-MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py measure/fit.py)
+MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model_blocks.sp measure/channel.py measure/fit.py)
 
-.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot model-run linearity pulse-train clean
+.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot model-run linearity pulse-train overload clean
 
 setup: $(VENV)/.done
 
@@ -89,6 +89,12 @@ linearity: setup layout model-run $(RECORDS)/.spiceinit
 pulse-train: setup model-run $(RECORDS)/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/pulse_train.py $(MODEL_RUN) $(RECORDS)/pulse_train doc/pulse_train.png \
 		"make pulse-train at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH"
+
+overload: setup layout model-run $(RECORDS)/.spiceinit
+	signoff sim $(CONFIG) overload_check --corner tt -j 2 --out $(RECORDS)/overload_check
+	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/overload.py $(MODEL_RUN) \
+		$(RECORDS)/overload_check/spec/overload_check $(RECORDS)/overload doc/overload.png \
+		"make overload at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH, 1 mA for 50 us; transistors with the extracted TIA pair, 1 mA for 5 us"
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }

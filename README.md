@@ -181,8 +181,9 @@ TIA pair into `build/layout/tia_pair.gds` (with the kit's KLayout Python in
 electrical characteristics from the runs that `make signoff` left, and
 `make datasheet-run` makes those runs first.
 `make linearity` and `make pulse-train` make the long records with the fitted
-model (linearity from 1 uA to 1 mA, and lidar pulse trains); their results
-are kept in `doc/records.rst`.
+model (linearity from 1 uA to 1 mA, and lidar pulse trains), and `make
+overload` records the recovery from 1 mA of DC photocurrent on the model and
+on the transistors; their results are kept in `doc/records.rst`.
 
 ## Layout of the repository
 
