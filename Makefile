@@ -6,7 +6,8 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RECORDS := build/records
 MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
-RECORD_COMMIT = $$(git describe --always --dirty)
+# Taken once, before a record rewrites a committed plot and leaves the tree dirty
+RECORD_COMMIT := $(shell git describe --always --dirty)
 MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model_blocks.sp measure/channel.py measure/fit.py)
 
 .PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot model-run linearity pulse-train overload clean
