@@ -647,6 +647,37 @@ Settling to 1% decided by the offset loop
    and 19.4 ns on the transistors, at 1 uA and at 50 uA. After a 500 ps
    pulse both undershoot by 1.1% of the peak, just past the 1% band, so the
    time is set by how late the undershoot peaks (4 ns after the pulse's end
-   on the model, 11 ns on the transistors) and not by the pulse's own fall. The record keeps the 1%
-   figure and adds settling to 2% and the width at half peak, which compare
-   the fast part of the response apart from the loop.
+   on the model, 11 ns on the transistors) and not by the pulse's own fall.
+   The record keeps the 1% figure and adds settling to 2% and the width at
+   half peak, which compare the fast part of the response apart from the
+   loop. With the model of commit 23d43ab the picture is the same: 10.3 ns
+   against 19.3 ns, with an undershoot of 1.2% at 4.0 ns on the model.
+
+Slow undershoot of the model after the 1 mA pulse
+   With the model of commit 23d43ab the 1 mA pulse is stretched as on the
+   transistors (589 ps at half peak against 638 ps), but the model then
+   undershoots by 3.5% of its peak 5.3 ns after the pulse's end and is
+   outside 2% for 13.9 ns. The transistors undershoot by 13% for 0.3 ns and
+   then by 1.2% at 15 ns (``make linearity`` at commit 98c25a1). The cause
+   was not traced and the model was not changed; the record gives both
+   figures.
+
+Overload recovery of the model 28% short
+   After 1 mA of DC photocurrent both netlists swing to the opposite output
+   limit at the release, because the offset loop's correction sits at the
+   end of its range. The model is back within 10 mV after 269 ns, the
+   transistors after 371 ns, and the transistors hold the opposite limit
+   for 246 ns against 85 ns (``make overload`` at commit 98c25a1). The
+   model was not changed; the record gives the transistors' figure for use.
+
+Second record of one make run marked dirty
+   Run as ``make linearity pulse-train``, the pulse-train plot named its
+   commit with ``-dirty``, because the commit was read when each plot was
+   drawn and the linearity plot, a committed file, had just been rewritten.
+   The Makefile now reads the commit once, when make starts.
+
+Overload baseline took half of the edge
+   The first overload measurement took its baseline over the 200 ns that
+   end at the overload's half height, which holds half of the rising edge.
+   Its own test, a flat 300 mV overload from a 2 mV baseline, read 2.75 mV.
+   The baseline and level windows now end 100 ns before the edges.
