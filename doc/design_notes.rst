@@ -615,6 +615,16 @@ ngspice's integrated input noise was nan at ss_cold
    noise row is now integrated from the written input-referred spectrum by
    the deck's post script: 0.924 uA at ss_cold with 0.72 nH.
 
+The planted fault was an error at six of ten runs
+   ``signoff run --release`` of commit 23d43ab ran the fault's row model_zt
+   at every corner and both wire lengths. At ss_hot and four other runs the
+   faulty post amplifier missed the fit's 0.2 dB bound (0.327 dB at
+   ss_hot), so the bench stopped, and a row with runs that give no value
+   is an error, not a catch. The fits now always give the model, and their
+   errors are figures held to the same bounds by the rows model_fit_db,
+   model_fit_deg, model_out_limit and model_core_limit. The faulty circuit
+   is then measured at every corner and fails model_zt.
+
 Datasheet plots
 ---------------
 
