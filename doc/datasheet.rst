@@ -4,7 +4,8 @@ Colbond receive channel
 Colbond is a transimpedance receive channel for lidar and time-of-flight
 sensor chips in IHP SG13G2. It takes the photocurrent of a photodiode on a
 separate die, bonded to its input, and drives a 100 ohm differential load
-with a flat transimpedance of about 71 dBohm beyond 7.8 GHz at every corner.
+with about 71 dBohm of transimpedance, flat to beyond 7.8 GHz at every
+corner (see the electrical characteristics, which name the runs).
 
 The bond wire is part of the input network. The photodiode and its pad
 (C1), the wire inductance L_BW, the far pad with the TIA input capacitance
@@ -20,13 +21,13 @@ Block diagram
 
 ::
 
-               photodiode die          +-----------+   +------------+
-   Ipd -> C_PD + pad -> L_BW -> pad -> |           |-->|            |--> OUTP
-                                 IN -> TIA ------> | post_amp  |   | out_buffer |      100 ohm
-                           dummy TIA ------------> |           |-->|            |--> OUTN
-                              ^                    +-----------+   +------------+
-                              |   correction currents at IN and the dummy input  |
-                              +--------------------- offset loop <---------------+
+   photodiode die                                    +-----------+   +------------+
+   Ipd -> C_PD + pad -> L_BW -> pad -> IN -> TIA --> |           |-->|            |--> OUTP
+                                                     | post_amp  |   | out_buffer |      100 ohm
+                                 dummy TIA --------> |           |-->|            |--> OUTN
+                                    ^                +-----------+   +------------+
+                                    |  correction currents at IN and dummy input |
+                                    +------------ offset loop <--------------------
    IREF -> bias -> VTIA, VCAS, VBN
 
 The shunt-feedback TIA is a cascoded common-emitter stage with an emitter
@@ -70,6 +71,10 @@ Ports
    * - VSS
      - ground
      - Ground and substrate.
+
+The rest voltages are the operating points of the block runs that the
+``model`` bench makes at each corner, in the sign-off run named under the
+electrical characteristics.
 
 Operating conditions
 --------------------

@@ -266,8 +266,9 @@ in ``signoff/``; "design bench" means a make target with no row.
      - medium
      - The integrator state stops just past the end of the correction
        range.
-     - a model run of 1 mA DC photocurrent released after 50 us, in the
-       design notes.
+     - ``make overload`` (1 mA released after 50 us on the model and 5 us
+       on the transistors: back within 10 mV in 269 ns against 371 ns,
+       commit 98c25a1).
    * - M4
      - The core has no limit, so at 1 mA the model's core output swings
        515 mV against 300 mV and its output stays beyond 10 mV for 2.5 ns
@@ -277,7 +278,7 @@ in ``signoff/``; "design bench" means a make target with no row.
        and an input junction that takes the rest of the photocurrent,
        sized from the rise of IN at 1 mA.
      - ``make linearity`` (model against transistors at 1 uA, 50 uA and
-       1 mA).
+       1 mA: levels within 2.1%, commit 98c25a1).
    * - M5
      - With the integrator rate four times too high, every model row still
        passes, and two of the pulse rows compare levels the limit was
