@@ -27,7 +27,7 @@ Block diagram
                                  dummy TIA --------> |           |-->|            |--> OUTN
                                     ^                +-----------+   +------------+
                                     |  correction currents at IN and dummy input |
-                                    +------------ offset loop <--------------------
+                                    +------------ offset loop <-------------------+
    IREF -> bias -> VTIA, VCAS, VBN
 
 The shunt-feedback TIA is a cascoded common-emitter stage with an emitter
@@ -201,7 +201,7 @@ Typical curves
 
 .. image:: noise_density.png
 
-.. image:: model_vs_extracted.png
+.. image:: model_vs_transistors.png
 
 The TIA pair as drawn (``make layout-plot``):
 

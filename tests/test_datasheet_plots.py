@@ -64,7 +64,7 @@ def test_writes_four_small_plots(spec, tmp_path):
     out = tmp_path / "plots"
     datasheet.main(spec, "test run", out, CONFIG)
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["model_vs_extracted.png", "noise_density.png", "pulse.png", "zt_corners.png"]
+    assert names == ["model_vs_transistors.png", "noise_density.png", "pulse.png", "zt_corners.png"]
     for path in out.iterdir():
         width, height = np.frombuffer(path.read_bytes()[16:24], dtype=">u4")
         assert (width, height) == (640, 420)

@@ -198,7 +198,7 @@ def main(spec, label, out, config="signoff/colbond.toml"):
     plot_zt(data, out / "zt_corners.png", label, source)
     plot_pulse(data, out / "pulse.png", label, source)
     plot_noise(data, out / "noise_density.png", label, source)
-    plot_model(data, out / "model_vs_extracted.png", label, source)
+    plot_model(data, out / "model_vs_transistors.png", label, source)
 
 
 if __name__ == "__main__":
