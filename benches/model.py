@@ -82,10 +82,24 @@ def measure(folder):
     f, model = wrdata.read(folder / "model_ac.txt", ["zt"], scale="frequency")
     f_t, transistors = wrdata.read(folder / "ac.txt", ["zt"], scale="frequency")
     reference = channel.REFERENCE_HZ
-    bw = response.bandwidth(f, model["zt"], reference)
-    bw_transistors = response.bandwidth(f_t, transistors["zt"], reference)
-    fl = response.low_cutoff(f, model["zt"], reference)
-    fl_transistors = response.low_cutoff(f_t, transistors["zt"], reference)
+    # A circuit far from the design, such as a planted fault, can have no edge
+    # inside the sweep. Its other figures are still printed, and the rows on the
+    # missing ones then have no value and fail.
+    compared, notes = {}, []
+    try:
+        bw, bw_transistors = (response.bandwidth(f, model["zt"], reference),
+                              response.bandwidth(f_t, transistors["zt"], reference))
+        compared.update(bw_ghz=bw / 1e9, bw_transistor_ghz=bw_transistors / 1e9,
+                        bw_error_pct=100 * abs(bw - bw_transistors) / bw_transistors)
+    except MeasureError as error:
+        notes.append(f"no bandwidth figures: {error}")
+    try:
+        fl, fl_transistors = (response.low_cutoff(f, model["zt"], reference),
+                              response.low_cutoff(f_t, transistors["zt"], reference))
+        compared.update(model_fl_mhz=fl / 1e6, fl_transistor_mhz=fl_transistors / 1e6,
+                        fl_error_pct=100 * (fl - fl_transistors) / fl_transistors)
+    except MeasureError as error:
+        notes.append(f"no low cut-off figures: {error}")
 
     t, pulse = wrdata.read(folder / "model_pulse.txt", ["vout"], scale="time")
     model_levels = channel.plateaus(t, pulse["vout"])
@@ -103,13 +117,8 @@ def measure(folder):
         "noise_transistor_ua": channel_noise * 1e6,
         "op_error_mv": op_error,
         **pulses,
-        "model_fl_mhz": fl / 1e6,
-        "fl_transistor_mhz": fl_transistors / 1e6,
-        "fl_error_pct": 100 * (fl - fl_transistors) / fl_transistors,
-        "bw_ghz": bw / 1e9,
-        "bw_transistor_ghz": bw_transistors / 1e9,
-        "bw_error_pct": 100 * abs(bw - bw_transistors) / bw_transistors,
-    }, []
+        **compared,
+    }, notes
 
 
 post.run(measure)

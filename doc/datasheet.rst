@@ -255,8 +255,12 @@ Not met and not built
 ---------------------
 
 - The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner
-  with 0.72 nH.
+  with 0.72 nH, where the bandwidth is 7.88 GHz.
 - Only the TIA pair is drawn. The post amplifier, buffer, offset loop and
   bias are simulated from their schematics with estimated wire loads.
 - The resistor array of the drawn pair has no dummy stripes at its ends, and
   IN leaves the pair on Metal4 rather than on top metal.
+- The model's recovery from overload is faster than the transistors' (back
+  within 10 mV 269 ns after 1 mA is released, against 371 ns), and after a
+  1 mA pulse it settles to 2% of the peak in 13.9 ns against 0.28 ns on the
+  transistors (``make overload`` and ``make linearity`` at commit 98c25a1).

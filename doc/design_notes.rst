@@ -625,6 +625,15 @@ The planted fault was an error at six of ten runs
    model_fit_deg, model_out_limit and model_core_limit. The faulty circuit
    is then measured at every corner and fails model_zt.
 
+The planted fault left ff_cold without a bandwidth
+   The next ``signoff run --release`` (commit a5cef8d) found the faulty
+   circuit measured at four corners, but at ff_cold its response, low at
+   100 MHz and rising towards 20 GHz, never fell 3 dB below its 100 MHz level
+   inside the 30 GHz sweep, so the bench stopped again. The bench now prints
+   every figure it can, with a note for a bandwidth or low cut-off that has
+   no edge in the sweep. The rows on those figures then have no value and
+   fail, and model_zt is measured at every corner.
+
 Datasheet plots
 ---------------
 
