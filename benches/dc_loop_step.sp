@@ -1,10 +1,11 @@
 Colbond offset loop step response
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 5 uA of DC photocurrent from 100 ns, which the offset loop must pull out of the output

@@ -1,11 +1,12 @@
 Colbond channel response to one photocurrent pulse of amplitude ipk
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 .param ipk=50u
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 500 ps at half height with 20 ps edges

@@ -1,10 +1,11 @@
 Colbond model in the photodiode fixture
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include model_params.sp
 .param lbw=0.8n
 
-nrx in outp outn iref vdd 0 colbond_fit
+nrx in outp outn iref lowgain hold standby vdd 0 colbond_fit
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 ipd 0 pd dc 0 ac 1

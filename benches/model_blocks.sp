@@ -1,12 +1,13 @@
 Colbond block responses for the model fit
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 
 * The channel biases every block. A test current drives IN with no
 * photodiode, so the ratios of node voltages give each block's own transfer
 * with its real load: the core from IN to the R_F return, the post amplifier
 * and buffer from that return to the output.
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 vdd vdd 0 {vdd}
 itest 0 in dc 0 ac 1
 iout outn outp dc 0 ac 0

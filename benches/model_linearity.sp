@@ -1,11 +1,12 @@
 Colbond model response to one photocurrent pulse of amplitude ipk
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include model_params.sp
 .param lbw=0.8n
 .param ipk=50u
 
-nrx in outp outn iref vdd 0 colbond_fit
+nrx in outp outn iref lowgain hold standby vdd 0 colbond_fit
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * as linearity_check.sp

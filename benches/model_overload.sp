@@ -1,11 +1,12 @@
 Colbond model recovery after 50 us of 1 mA DC photocurrent
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include model_params.sp
 .param lbw=0.8n
 .param iol=1m
 
-nrx in outp outn iref vdd 0 colbond_fit
+nrx in outp outn iref lowgain hold standby vdd 0 colbond_fit
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 1 mA from 1 us to 51 us at half height, with 10 ns edges

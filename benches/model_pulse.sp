@@ -1,8 +1,9 @@
 Colbond model pulse response, driven as the block bench drives the channel
 .include fixture.sp
+.include pins.sp
 .include model_params.sp
 
-nrx in outp outn iref vdd 0 colbond_fit
+nrx in outp outn iref lowgain hold standby vdd 0 colbond_fit
 vdd vdd 0 {vdd}
 .include model_pulses.sp
 

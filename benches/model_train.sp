@@ -1,10 +1,11 @@
 Colbond model under a lidar pulse train
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include model_params.sp
 .param lbw=0.8n
 
-nrx in outp outn iref vdd 0 colbond_fit
+nrx in outp outn iref lowgain hold standby vdd 0 colbond_fit
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 20 pulses of 50 uA, 2 ns at half height with 20 ps edges, at 1 MHz

@@ -1,10 +1,11 @@
 Colbond offset after the loop settles
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n idc=0
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 ipd 0 pd dc {idc}   ; DC photocurrent, 0 for the offset row
 * The run starts from a supply ramp, because the operating point of some

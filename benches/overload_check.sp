@@ -1,11 +1,12 @@
 Colbond channel recovery after 5 us of 1 mA DC photocurrent
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 .param iol=1m
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 1 mA from 1 us to 6 us at half height, with 10 ns edges

@@ -1,10 +1,11 @@
 Colbond post amplifier active-feedback loop gains
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 ipd 0 pd dc 0
 vdd vdd 0 {vdd}

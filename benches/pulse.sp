@@ -1,10 +1,11 @@
 Colbond channel pulse response
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
 * 50 uA then 5 uA, each 500 ps wide at half height with 20 ps edges. The

@@ -1,10 +1,11 @@
 Colbond TIA core figures: A, R_IN, C_IN and core poles
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 
 * The whole channel biases the core; a unit test current drives IN with no
 * photodiode, so R_IN and C_IN are the core's own (with the correction drains).
-xdut in outp outn iref vdd 0 colbond_rx
+xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 vdd vdd 0 {vdd}
 itest 0 in dc 0 ac 1
 

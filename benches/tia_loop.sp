@@ -1,11 +1,12 @@
 Colbond TIA loop gain, main and dummy
 .include photodiode.sp
 .include fixture.sp
+.include pins.sp
 .include ../cells/colbond_rx.sp
 .param lbw=0.8n
 
 * CHANNEL WITH BOTH TIA LOOPS OPENED FOR PROBES
-xdut in rfm din rfd outp outn iref vdd 0 colbond_channel
+xdut in rfm din rfd outp outn iref lowgain hold standby vdd 0 colbond_channel
 xpd pd in 0 photodiode
 ipd 0 pd dc 0
 vdd vdd 0 {vdd}

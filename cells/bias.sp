@@ -1,4 +1,4 @@
-.subckt bias IREF VTIA VCAS VBN VDD VSS
+.subckt bias IREF VTIA VCAS VBN VDD VSS SBY SBYB
 
 * IREF MIRROR AND VBN
 * The mirrors use l=2u, because at l=1u channel-length modulation put VBN

@@ -3,22 +3,26 @@
 .include out_buffer.sp
 .include dc_loop.sp
 .include bias.sp
+.include modes.sp
 
-.subckt colbond_rx IN OUTP OUTN IREF VDD VSS
-xch IN IN din din OUTP OUTN IREF VDD VSS colbond_channel
+.subckt colbond_rx IN OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS
+xch IN IN din din OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS colbond_channel
 .ends colbond_rx
 
 * The channel with both feedback-resistor returns brought out, for loop probes
-.subckt colbond_channel IN RFM DIN RFD OUTP OUTN IREF VDD VSS
+.subckt colbond_channel IN RFM DIN RFD OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS
 
 * SIGNAL PATH
 xtia IN RFM DIN RFD tout tref vtia vcas VSS tia_pair
-xpost tref tout postp postn vbn VDD VSS post_amp   ; dummy on the plus side: photocurrent makes OUTP - OUTN positive
+xpost tref tout postp postn vbn VDD VSS lg lgb sby sbyb post_amp   ; dummy on the plus side: photocurrent makes OUTP - OUTN positive
 xbuf postp postn OUTP OUTN vbn VDD VSS out_buffer
 
 * OFFSET LOOP AND BIAS
-xloop OUTP OUTN IN DIN vbn VDD VSS dc_loop
-xbias IREF vtia vcas vbn VDD VSS bias
+xloop OUTP OUTN IN DIN vbn VDD VSS hld hldb sby sbyb dc_loop
+xbias IREF vtia vcas vbn VDD VSS sby sbyb bias
+
+* MODE PINS
+xmodes LOWGAIN HOLD STANDBY lg lgb hld hldb sby sbyb VDD VSS modes
 
 * WIRE LOADS BETWEEN BLOCKS
 xw1 tout VSS cparasitic c=4f

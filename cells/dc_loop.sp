@@ -1,4 +1,4 @@
-.subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS
+.subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS HLD HLDB SBY SBYB
 
 * SENSE FILTERS
 xrfp SENSEP fp VSS rppd w=1u l=7.6u   ; 2 kohm; with the input gates near 150 MHz

@@ -1,4 +1,4 @@
-.subckt post_amp INP INN OUTP OUTN VBN VDD VSS
+.subckt post_amp INP INN OUTP OUTN VBN VDD VSS LG LGB SBY SBYB
 
 * STAGE 1
 * Each side of the input pair is two instances, so that their area mismatch

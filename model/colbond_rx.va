@@ -8,9 +8,9 @@
     I(y) <+ ddt(V(y)) / (`M_TWO_PI * (f0)) - V(w); \
     I(w) <+ ddt(V(w)) / (`M_TWO_PI * (f0)) - (x) + V(y) + V(w) / (q);
 
-module colbond_rx(IN, OUTP, OUTN, IREF, VDD, VSS);
-    inout IN, OUTP, OUTN, IREF, VDD, VSS;
-    electrical IN, OUTP, OUTN, IREF, VDD, VSS;
+module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
+    inout IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS;
+    electrical IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS;
     electrical b, s1, s2, c1, c2;           // core
     electrical p1, q1, w1, q2, w2;          // post amplifier and buffer
     electrical acc;                         // offset loop integrator
