@@ -3,14 +3,15 @@ Colbond channel pulse response
 .include fixture.sp
 .include pins.sp
 .include ../cells/colbond_rx.sp
-.param lbw=0.8n
+.param lbw=0.8n ipk=50u
 
 xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
 vdd vdd 0 {vdd}
-* 50 uA then 5 uA, each 500 ps wide at half height with 20 ps edges. The
-* 5 uA pulse waits until the tail window 2 ns after the 50 uA pulse is over.
-ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n 50u 1.5n 50u 1.52n 0 4n 0 4.02n 5u 4.5n 5u 4.52n 0)
+* ipk (50 uA) then a tenth of it, each 500 ps wide at half height with 20 ps
+* edges. The small pulse waits until the tail window 2 ns after the large one
+* is over. Low gain runs it at 200 uA.
+ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n {ipk} 1.5n {ipk} 1.52n 0 4n 0 4.02n {ipk/10} 4.5n {ipk/10} 4.52n 0)
 
 .control
 set wr_singlescale
