@@ -62,6 +62,42 @@ def _split_entries(entries):
     return paths, bases
 
 
+def vce_stress_driven(npns, voltages, entries, currents, threshold):
+    """((Vce, path) of the worst npn, (Vce, path) of the worst npn while its base is not driven from low impedance).
+
+    Each entry is 'DEVICE DRIVER' or 'base NET DRIVER'. Its npns count as driven from low
+    impedance only while the current vector currents[DRIVER] exceeds threshold in magnitude,
+    or always where DRIVER is 'rail'.
+    """
+    peaks = vce_peaks(npns, voltages)
+    if not peaks:
+        raise MeasureError("there is no npn13G2 to judge")
+    if not threshold > 0:
+        raise MeasureError("the driver current threshold must be positive")
+    driven = {}
+    for entry in entries:
+        *words, driver = entry.split()
+        if not words:
+            raise MeasureError(f"the standby entry '{entry}' names no driver")
+        if driver == "rail":
+            on = True
+        elif driver in currents:
+            on = np.abs(np.asarray(currents[driver], dtype=float)) > threshold
+        else:
+            raise MeasureError(f"the standby entry '{entry}' names the driver {driver}, which has no current")
+        for path in low_impedance_paths(npns, [" ".join(words)]):
+            driven[path] = driven.get(path, False) | on
+    high = {}
+    for npn in npns:
+        vce = node_voltage(voltages, npn.collector) - node_voltage(voltages, npn.emitter)
+        loose = ~np.broadcast_to(driven.get(npn.path, False), np.shape(vce))
+        if np.any(loose):
+            high[npn.path] = float(np.max(np.asarray(vce)[loose]))
+    if not high:
+        raise MeasureError("every npn13G2 is driven from low impedance throughout, so none is judged at the high-impedance limit")
+    return _worst(peaks, max), _worst(high, max)
+
+
 def vds_min(devices, voltages, names=None):
     """(Vds, path) of the HV NMOS with the lowest drain-source voltage over the run, among names if given."""
     nmos = {device.path: device for device in devices if device.kind == "nmos"}

@@ -1,4 +1,4 @@
-# Levels are means over the last 10% of offset.txt; ia_ua and it_ua are lines 'name = number' echoed into run.log.
+# Levels are means over the last 10% of the run up to t_settled, and over the 50 ns before each read 1 us after a LOWGAIN change; the times, ia_ua and it_ua are lines 'name = number' echoed into run.log.
 import sys
 from pathlib import Path
 
@@ -6,13 +6,24 @@ sys.path.insert(0, str(Path(__file__).absolute().parents[2]))  # run by path, so
 
 from measure import MeasureError, post, step, wrdata  # noqa: E402
 
+READ_DELAY_S = 1e-6
+READ_WINDOW_S = 50e-9
+
 
 def measure(folder):
     t, vectors = wrdata.read(folder / "offset.txt", ["vdiff", "vint", "vgm"], scale="time")
-    start = t[-1] - 0.1 * (t[-1] - t[0])
-    settled = {name: step.window_mean(t, vectors[name], start, t[-1]) for name in ("vdiff", "vint", "vgm")}
+    log = post.read_text(folder / "run.log")
+    times = post.echoed(log, ["t_settled", "t_lowgain_up", "t_lowgain_down"])
+    end = times["t_settled"]
+    start = end - 0.1 * (end - t[0])
+    settled = {name: step.window_mean(t, vectors[name], start, end) for name in ("vdiff", "vint", "vgm")}
 
-    currents = post.echoed(post.read_text(folder / "run.log"), ["ia_ua", "it_ua"])
+    after = {}
+    for change in ("t_lowgain_up", "t_lowgain_down"):
+        read = times[change] + READ_DELAY_S
+        after[change] = step.window_mean(t, vectors["vdiff"], read - READ_WINDOW_S, read)
+
+    currents = post.echoed(log, ["ia_ua", "it_ua"])
     if currents["it_ua"] == 0:
         raise MeasureError("run.log gives it_ua = 0, so the range share is undefined")
     return {
@@ -20,6 +31,8 @@ def measure(folder):
         "vint_v": settled["vint"],
         "vgm_mv": settled["vgm"] * 1e3,
         "range_share_pct": 100 * abs(2 * currents["ia_ua"] / currents["it_ua"] - 1),
+        "lowgain_offset_mv": abs(after["t_lowgain_up"]) * 1e3,
+        "highgain_offset_mv": abs(after["t_lowgain_down"]) * 1e3,
     }, []
 
 
