@@ -626,13 +626,22 @@ def test_post_loop(project):
 
 def test_post_offset(project):
     root, folder = project
-    t = np.linspace(0, 1e-6, 2001)
+    t = np.linspace(0, 3e-6, 6001)
+    # settled at -3 mV by 1 us, then +2 mV after LOWGAIN rises and -1 mV after it falls
+    vdiff = np.select([t <= 1e-6, t <= 2e-6], [-0.003 + 0.05 * np.exp(-t / 20e-9), 0.002], -0.001)
     write_table(folder / "offset.txt", ["time", "vdiff", "vint", "vgm"],
-                [t, -0.003 + 0.05 * np.exp(-t / 20e-9), 1.2 + 0.1 * np.exp(-t / 50e-9), 1e-3 * t / 1e-6])
-    (folder / "run.log").write_text("ia_ua = 30\nit_ua = 100\n")
+                [t, vdiff, 1.2 + 0.1 * np.exp(-t / 50e-9), 1e-3 * t / 1e-6])
+    times = "t_settled = 1e-6\nt_lowgain_up = 1e-6\nt_lowgain_down = 2e-6\n"
+    (folder / "run.log").write_text("ia_ua = 30\nit_ua = 100\n" + times)
     done, figures = post(root, folder, "offset.py")
     assert done.returncode == 0, done.stderr
-    assert figures == pytest.approx({"offset_mv": 3, "vint_v": 1.2, "vgm_mv": 0.95, "range_share_pct": 40}, abs=1e-4)
+    assert figures == pytest.approx({"offset_mv": 3, "vint_v": 1.2, "vgm_mv": 0.95, "range_share_pct": 40,
+                                     "lowgain_offset_mv": 2, "highgain_offset_mv": 1}, abs=1e-4)
+    # the reads come 1 us after each change, so a log with the changes swapped misses the run's end
+    (folder / "run.log").write_text("ia_ua = 30\nit_ua = 100\nt_settled = 1e-6\nt_lowgain_up = 2.5e-6\nt_lowgain_down = 2e-6\n")
+    assert post(root, folder, "offset.py")[0].returncode != 0
+    (folder / "run.log").write_text("ia_ua = 30\nit_ua = 100\n")
+    assert post(root, folder, "offset.py")[0].returncode != 0
 
 
 def test_post_startup(project):
