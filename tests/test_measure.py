@@ -628,7 +628,7 @@ def test_post_offset(project):
     root, folder = project
     t = np.linspace(0, 3e-6, 6001)
     # settled at -3 mV by 1 us, then +2 mV after LOWGAIN rises and -1 mV after it falls
-    vdiff = np.select([t <= 1e-6, t <= 2e-6], [-0.003 + 0.05 * np.exp(-t / 20e-9), 0.002], -0.001)
+    vdiff = np.select([t < 1.01e-6, t < 2.01e-6], [-0.003 + 0.05 * np.exp(-t / 20e-9), 0.002], -0.001)
     write_table(folder / "offset.txt", ["time", "vdiff", "vint", "vgm"],
                 [t, vdiff, 1.2 + 0.1 * np.exp(-t / 50e-9), 1e-3 * t / 1e-6])
     times = "t_settled = 1e-6\nt_lowgain_up = 1e-6\nt_lowgain_down = 2e-6\n"
