@@ -3,8 +3,8 @@
 * IREF MIRROR AND VBN
 * The mirrors use l=2u, because at l=1u channel-length modulation put VBN
 * up to 15 mV above its definition at the fast corners.
-xmiref IREF IREF VSS VSS sg13_hv_nmos w=40u l=2u ng=4   ; IREF near 0.9 V
-xmicopy pmirror irefg VSS VSS sg13_hv_nmos w=20u l=2u ng=2   ; 50 uA
+xmiref IREF IREF siref VSS sg13_hv_nmos w=40u l=2u ng=4   ; IREF near 0.9 V
+xmicopy pmirror IREF scopy VSS sg13_hv_nmos w=20u l=2u ng=2   ; 50 uA
 xmpref pmirror pmirror VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xmpvbn VBN pmirror VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xmvbn VBN VBN VSS VSS sg13_hv_nmos w=5u l=1u   ; one 5u finger of the VBN reference at 50 uA
@@ -95,14 +95,16 @@ xmpull pgate vtia_low pull VSS sg13_hv_nmos w=2u l=1u
 xmpullsink pull VBN VSS VSS sg13_hv_nmos w=1u l=1u
 
 * STANDBY
-* The copy's gate is switched, not its source, so no switch drop enters the
-* mirror. The IREF diode stays on, because it carries the pin's own current.
-* Pulling pmirror, pptat and pgate to VDD stops every PMOS source, and VBN at
-* VSS stops every tail of the channel. VTIA then decays through the cores.
-xmgon IREF SBYB irefg VSS sg13_hv_nmos w=1u l=0.5u
-xmgoff irefg SBY VSS VSS sg13_hv_nmos w=1u l=0.5u
+* The IREF diode stays on, because it carries the pin's own current, and its
+* always-on source switch matches the copy's at the same current density.
+* Pulling pmirror and pgate to VDD and the PTAT cascode gates to VSS stops
+* every PMOS source, and VBN at VSS stops every tail of the channel. VTIA
+* then decays through the cores. A pull-up on pptat instead stopped the
+* operating point from converging at ff_cold.
+xmsref siref VDD VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xmscopy scopy SBYB VSS VSS sg13_hv_nmos w=10u l=0.5u
 xmpmoff pmirror SBYB VDD VDD sg13_hv_pmos w=2u l=0.5u
-xmptoff pptat SBYB VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmcoff casc SBY VSS VSS sg13_hv_nmos w=2u l=0.5u
 xmpgoff pgate SBYB VDD VDD sg13_hv_pmos w=4u l=0.5u   ; holds the 50-finger pass gate against the error amplifier
 xmvoff VBN SBY VSS VSS sg13_hv_nmos w=4u l=0.5u
 .ends bias
