@@ -19,10 +19,11 @@ transistors.
 
 The channel's product datasheet is [doc/datasheet.rst](doc/datasheet.rst):
 ports, operating conditions, electrical characteristics over the five
-corners, typical curves and the model. The channel has no logic. Its bias
-comes from the IREF pin and nothing in it is switched, trimmed or
-configured, so signoff's logic, Liberty and timing checks do not apply, and
-no digital implementation flow is run.
+corners, typical curves, the modes and the model. The channel has no logic.
+Its bias comes from the IREF pin, and its three mode pins (LOWGAIN, HOLD and
+STANDBY) act directly through CMOS buffers on the switches that they set,
+with no state, clock or register. Signoff's logic, Liberty and timing checks
+therefore do not apply, and no digital implementation flow is run.
 
 ## Block diagram
 
@@ -35,7 +36,17 @@ no digital implementation flow is run.
                                 |  correction currents (IN and dummy input)     |
                                 +------------------ dc_loop <------------------+
  IREF -> bias -> VTIA, VCAS, VBN
+
+ LOWGAIN -> modes -> post_amp stage 2 (gain 12 dB lower)
+ HOLD    -> modes -> dc_loop (correction frozen)
+ STANDBY -> modes -> bias, post_amp, dc_loop (every path from VDD off)
 ```
+
+| Pin | Level | Open pin | Function |
+|---|---|---|---|
+| LOWGAIN | CMOS on VDD, active high | high gain | post amplifier gain about 12 dB lower, for near and strong returns; change it only while HOLD is low |
+| HOLD | CMOS on VDD, active high | loop running | freezes the offset loop's correction during a listening window |
+| STANDBY | CMOS on VDD, active high | on | every current path from VDD off; the integrator keeps its charge |
 
 | Cell | File | Contents |
 |---|---|---|
@@ -43,7 +54,8 @@ no digital implementation flow is run.
 | post_amp | cells/post_amp.sp | three active-feedback gain stages with degenerated pairs |
 | out_buffer | cells/out_buffer.sp | emitter followers driving the 100 ohm load |
 | dc_loop | cells/dc_loop.sp | offset loop: sense filters, transconductor, integrator, HV NMOS correction at both TIA inputs |
-| bias | cells/bias.sp | IREF mirror and VBN, PTAT core, VTIA regulator with its core replica, VCAS |
+| bias | cells/bias.sp | IREF mirror and VBN, PTAT core, VTIA regulator with its core replica, VCAS, standby switches |
+| modes | cells/modes.sp | pull-downs and HV CMOS buffers of LOWGAIN, HOLD and STANDBY |
 | colbond_rx | cells/colbond_rx.sp | channel top (included by the benches) |
 
 The TIA pair is drawn by `layout/tia_pair.py` with the kit's PCells. The Q1
