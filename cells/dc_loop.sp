@@ -11,10 +11,41 @@ xmgt gm_tail VBN VSS VSS sg13_hv_nmos w=3u l=1u   ; 30 uA
 xmin1 gm_d1 fp gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2   ; 200 um2 each, 1 mV sigma with the load
 xmin2 gm_d2 fn gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2
 xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
-xmcas2 vint vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
+xmcas2 gm_out vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u   ; small, so the mirror pole sits above 60 MHz
-xmld2 vint gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
+xmld2 gm_out gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
 xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
+
+* HOLD STEERING
+* While the loop runs, gm_out reaches the integrator through xsrn/xsrp. In
+* hold and in standby it is steered into vfollow, which the buffer keeps at
+* the integrator voltage, so gm_out carries no charge to vint when the loop
+* resumes. Near 1.3 V neither device of a gate conducts well alone, so both
+* switches are transmission gates. Equal minimum NMOS and PMOS put opposite
+* channel charges on vint, and the off switch leaves vint with junction
+* leakage only.
+xsrn gm_out run vint VSS sg13_hv_nmos w=0.6u l=0.5u
+xsrp gm_out runb vint VDD sg13_hv_pmos w=0.6u l=0.5u
+xshn gm_out runb vfollow VSS sg13_hv_nmos w=0.6u l=0.5u
+xshp gm_out run vfollow VDD sg13_hv_pmos w=0.6u l=0.5u
+
+* SWITCH PHASES
+* run is high only with HOLD and STANDBY both low.
+xmnp1 run_mid HLD VDD VDD sg13_hv_pmos w=2u l=0.5u
+xmnp2 run SBY run_mid VDD sg13_hv_pmos w=2u l=0.5u
+xmnn1 run HLD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xmnn2 run SBY VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xmrn runb run VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xmrp runb run VDD VDD sg13_hv_pmos w=1.5u l=0.5u
+
+* INTEGRATOR FOLLOWER
+* A unity-gain OTA; its 40 uA tail takes the whole 30 uA that the
+* transconductor can give after a strong return.
+xmft f_tail VBN VSS VSS sg13_hv_nmos w=4u l=1u   ; 40 uA
+xmf1 f_mirror vint f_tail VSS sg13_hv_nmos w=10u l=1u
+xmf2 vfollow vfollow f_tail VSS sg13_hv_nmos w=10u l=1u
+xmfl1 f_mirror f_mirror VDD VDD sg13_hv_pmos w=10u l=1u
+xmfl2 vfollow f_mirror VDD VDD sg13_hv_pmos w=10u l=1u
 
 * STEERED CORRECTION PAIR
 * I_T near 105 uA steered between IN and DIN. At 105 C IN sits at 0.75 V,
@@ -34,7 +65,8 @@ xmfd DIN VSS VSS VSS sg13_hv_nmos w=3u l=1u   ; off; gives DIN the drain capacit
 * PAIR AND CASCODE REFERENCE
 * xmr at half the width and current of a pair device at mid range, with twice
 * its degeneration, puts vrefc where the tail sits near 0.3 V.
-xrtop VDD vcasc VSS rppd w=1u l=165u
+xmsd div_top SBY VDD VDD sg13_hv_pmos w=10u l=0.5u   ; 26 uA divider off in standby
+xrtop div_top vcasc VSS rppd w=1u l=165u
 xrmid vcasc vrefc VSS rppd w=1u l=30u
 xmr vrefc vrefc ref_s VSS sg13_hv_nmos w=7u l=1u
 xrr ref_s ref_tail VSS rppd w=1u l=3.6u
