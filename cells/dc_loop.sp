@@ -14,6 +14,7 @@ xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmcas2 gm_out vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u   ; small, so the mirror pole sits above 60 MHz
 xmld2 gm_out gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
+xmsm gm_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   ; mirror fully off in standby
 xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
 
 * HOLD STEERING
@@ -46,6 +47,7 @@ xmf1 f_mirror vint f_tail VSS sg13_hv_nmos w=10u l=1u
 xmf2 vfollow vfollow f_tail VSS sg13_hv_nmos w=10u l=1u
 xmfl1 f_mirror f_mirror VDD VDD sg13_hv_pmos w=10u l=1u
 xmfl2 vfollow f_mirror VDD VDD sg13_hv_pmos w=10u l=1u
+xmsf f_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 
 * STEERED CORRECTION PAIR
 * I_T near 105 uA steered between IN and DIN. At 105 C IN sits at 0.75 V,
