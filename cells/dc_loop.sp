@@ -14,17 +14,16 @@ xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmcas2 gm_out vcasc gm_d2 VSS sg13_hv_nmos w=80u l=1u ng=8
 xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u   ; small, so the mirror pole sits above 60 MHz
 xmld2 gm_out gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
-xmsm gm_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   ; mirror fully off in standby
+xmsm gm_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   ; standby: mirror off, so gm_out does not float up to VDD
 xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
 
 * HOLD STEERING
-* While the loop runs, gm_out reaches the integrator through xsrn/xsrp. In
-* hold and in standby it is steered into vfollow, which the buffer keeps at
-* the integrator voltage, so gm_out carries no charge to vint when the loop
-* resumes. Near 1.3 V neither device of a gate conducts well alone, so both
-* switches are transmission gates. Equal minimum NMOS and PMOS put opposite
-* channel charges on vint, and the off switch leaves vint with junction
-* leakage only.
+* While the loop runs, gm_out drives the integrator through xsrn/xsrp. In
+* hold it is steered into vfollow, which the follower keeps at the integrator
+* voltage, so no charge collects on gm_out to reach vint when HOLD falls.
+* Near 1.3 V neither device conducts well alone, so both switches are
+* transmission gates. Minimum devices move vint by under 0.1 mV at the edges.
+* In standby xsrn/xsrp also keep vint apart from the unbiased transconductor.
 xsrn gm_out run vint VSS sg13_hv_nmos w=0.6u l=0.5u
 xsrp gm_out runb vint VDD sg13_hv_pmos w=0.6u l=0.5u
 xshn gm_out runb vfollow VSS sg13_hv_nmos w=0.6u l=0.5u
@@ -40,8 +39,8 @@ xmrn runb run VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xmrp runb run VDD VDD sg13_hv_pmos w=1.5u l=0.5u
 
 * INTEGRATOR FOLLOWER
-* A unity-gain OTA; its 40 uA tail takes the whole 30 uA that the
-* transconductor can give after a strong return.
+* A unity-gain OTA. Its 40 uA tail takes the whole 30 uA that the
+* transconductor gives when a strong return saturates it.
 xmft f_tail VBN VSS VSS sg13_hv_nmos w=4u l=1u   ; 40 uA
 xmf1 f_mirror vint f_tail VSS sg13_hv_nmos w=10u l=1u
 xmf2 vfollow vfollow f_tail VSS sg13_hv_nmos w=10u l=1u
