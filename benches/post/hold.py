@@ -13,6 +13,8 @@ GAP_S = 10e-9
 RELEASE_S = 500e-9
 TAIL_S = 2e-9
 PERIODS = 20
+TRAIN_BASELINE_S = 50e-9
+TRAIN_RELEASE_S = 100e-9
 
 
 def read(folder, name):
@@ -69,12 +71,15 @@ def measure_train(folder):
     t, vdiff, _, windows = read(folder, "hold_train.txt")
     if len(windows) < PERIODS + 1:
         raise MeasureError(f"HOLD is high {len(windows)} times, fewer than {PERIODS + 1}")
-    levels = hold.baselines(t, vdiff, [rise for rise, _ in windows[: PERIODS + 1]], BASELINE_S / 4, GAP_S)
+    windows = windows[: PERIODS + 1]
+    levels = hold.baselines(t, vdiff, [rise for rise, _ in windows], TRAIN_BASELINE_S, GAP_S)
+    releases = [hold.largest_deviation(t, vdiff, level, fall, fall + TRAIN_RELEASE_S) for level, (_, fall) in zip(levels, windows)]
     return {
         "drift_mv": (levels[-1] - levels[0]) * 1e3,
         "drift_max_mv": max(abs(levels - levels[0])) * 1e3,
+        "release_max_mv": max(abs(value) for value in releases) * 1e3,
         "baseline_mv": levels[0] * 1e3,
-    }, [f"baselines 50 ns before each of {PERIODS + 1} HOLD windows"]
+    }, [f"baselines over {TRAIN_BASELINE_S * 1e9:.3g} ns before each of {PERIODS + 1} HOLD windows"]
 
 
 post.run(measure_train if sys.argv[1:] == ["train"] else measure)
