@@ -14,10 +14,12 @@ MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model
 
 setup: $(VENV)/.done
 
-$(VENV)/.done: requirements.txt
+# constraints.txt pins every package of the tested venv, pip and the
+# dependencies included, so that a new venv computes as the tested one does
+$(VENV)/.done: requirements.txt constraints.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --upgrade pip
-	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip -c constraints.txt
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt -c constraints.txt
 	touch $@
 
 test: setup

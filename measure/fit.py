@@ -53,54 +53,73 @@ def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_
     if f.size < 2 * count:
         raise MeasureError(f"{f.size} points in the band are too few for {count} parameters")
 
-    # The gain's sign is the one that starts the phase nearest the data.
-    sign = 1.0 if h[0].real >= 0 else -1.0
+    # Normalised frequency, so that the basis functions and the
+    # parameters stay near unity over the band
     scale = np.sqrt(low * high)
+    s = 1j * f / scale
 
     # x: log gain, log poles, (log f0, log Q) of each pair, and each zero as scale/zero,
     # so that a zero far away sits near 0 rather than near infinity.
-    def unpack(x):
+    def unpack(x, sign):
         pole_hz = tuple(scale * np.exp(x[1:1 + poles]))
         pair = x[1 + poles:1 + poles + 2 * pairs].reshape(-1, 2)
         pair_hz = tuple((scale * np.exp(a), np.exp(b)) for a, b in pair)
         zero_hz = tuple(scale / r if r else np.inf for r in x[1 + poles + 2 * pairs:])
         return PoleFit(sign * np.exp(x[0]), pole_hz, pair_hz, zero_hz)
 
-    def residual(x):
-        jf = 1j * f / scale
+    def residual(x, sign):
         model = np.full(f.shape, sign * np.exp(x[0]), dtype=complex)
         for r in x[1 + poles + 2 * pairs:]:
-            model *= 1 + jf * r
+            model *= 1 + s * r
         for a in x[1:1 + poles]:
-            model /= 1 + jf / np.exp(a)
+            model /= 1 + s / np.exp(a)
         for a, b in x[1 + poles:1 + poles + 2 * pairs].reshape(-1, 2):
-            model /= 1 + jf / (np.exp(a) * np.exp(b)) + (jf / np.exp(a)) ** 2
+            model /= 1 + s / (np.exp(a) * np.exp(b)) + (s / np.exp(a)) ** 2
         ratio = model / h
         return np.r_[np.log(np.abs(ratio)), np.angle(ratio)]
 
-    def errors(x):
-        ratio = unpack(x).response(f) / h
-        return np.max(np.abs(20 * np.log10(np.abs(ratio)))), np.max(np.abs(np.degrees(np.angle(ratio))))
-
-    # The starts are tried in a fixed order, and a fit well inside both bounds ends the search.
-    best = None
-    for start in _starts(low, high, scale, poles, pairs, zeros, np.abs(h[0])):
+    # Starts from vector fits of the data. The response can hold a pole-zero
+    # doublet that the orders asked for have no room for, such as a cut-off
+    # below the band, which then takes a pole of the fit. A fit of one order
+    # more gives the doublet a pole and zero of its own, so each of its real
+    # poles left out in turn gives a further start. Every start is polished
+    # and the least cost wins.
+    candidates = []
+    for extra in (0, 1):
         try:
-            result = optimize.least_squares(residual, start, method="lm", max_nfev=300 * len(start))
+            found = _vector_fit(s, h, poles + 2 * pairs + extra, zeros + extra, VECTOR_FIT_ITERATIONS)
+        except (MeasureError, np.linalg.LinAlgError):
+            continue
+        candidates += [np.delete(found, index) for index in np.flatnonzero(found.imag == 0)] if extra else [found]
+
+    best, sign = None, 1.0
+    for candidate in candidates:
+        singles, pair_poles = _sort_poles(candidate, poles, pairs)
+        try:
+            gain, roots = _numerator(s, h, np.r_[singles, np.ravel(pair_poles)], zeros)
+        except (MeasureError, np.linalg.LinAlgError):
+            continue
+        f0 = [np.sqrt(a * b).real for a, b in pair_poles]
+        q = [w / -(a + b).real for w, (a, b) in zip(f0, pair_poles)]
+        start = np.r_[np.log(abs(gain)), np.log(-singles), np.ravel(np.log([f0, q]).T), -1 / roots]
+        candidate_sign = 1.0 if gain >= 0 else -1.0
+
+        # A start far from the data can overflow on its way. Its cost is then not finite, so it loses.
+        try:
+            with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+                result = optimize.least_squares(residual, start, args=(candidate_sign,), method="lm",
+                                                max_nfev=300 * len(start))
         except (ValueError, FloatingPointError):
             continue
-        if not np.all(np.isfinite(result.fun)):
-            continue
-        if best is None or result.cost < best.cost:
-            best = result
-        error_db, error_deg = errors(best.x)
-        if error_db < max_error_db / 4 and error_deg < max_error_deg / 4:
-            break
+        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+            best, sign = result, candidate_sign
     if best is None:
         raise MeasureError("the pole fit did not converge from any start")
 
-    fit = unpack(best.x)
-    error_db, error_deg = (float(error) for error in errors(best.x))
+    fit = unpack(best.x, sign)
+    ratio = fit.response(f) / h
+    error_db = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
+    error_deg = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
     if strict and (error_db > max_error_db or error_deg > max_error_deg):
         raise MeasureError(
             f"{poles} poles, {pairs} pairs and {zeros} zeros miss the response by up to {error_db:.3g} dB and "
@@ -108,16 +127,118 @@ def fit_poles(f, h, poles=0, pairs=0, zeros=0, band=None, max_error_db=0.2, max_
     return dataclasses.replace(fit, poles=tuple(sorted(fit.poles)), error_db=error_db, error_deg=error_deg)
 
 
-def _starts(low, high, scale, poles, pairs, zeros, level):
-    """Poles and pairs spread over the band and beyond its top; zeros far away or near its top, either side."""
-    starts = []
-    for top in (high, 3 * high):
-        spread = np.log(np.geomspace(max(low, high / 30), top, poles + pairs) / scale)
-        for q in (0.7, 1.5):
-            for zero in ([0.0] if not zeros else (0.05, -0.05, 0.5, -0.5)):
-                pair = np.ravel([(a, np.log(q)) for a in spread[poles:]])
-                starts.append(np.r_[np.log(level), spread[:poles], pair, np.full(zeros, zero)])
-    return starts
+VECTOR_FIT_ITERATIONS = 30
+
+
+def _vector_fit(s, h, order, zeros, iterations):
+    """Poles of a rational fit to h(s), relocated a fixed number of times (relaxed vector fitting).
+
+    The poles start as lightly damped pairs spread over the band. Each pass
+    solves the linear problem sigma h = numerator over the present poles and
+    moves the poles to the zeros of sigma. The numerator has the order of the
+    zeros asked for, and sigma's constant is free but for its mean over the
+    band, which keeps the passes from settling on a poor set of poles. Errors
+    are weighted by 1/|h|, as in the log fit that follows.
+    """
+    weight = 1 / np.abs(h)
+    spread = np.geomspace(np.abs(s[0]), np.abs(s[-1]), order // 2 + 2)[1:-1]
+    poles = np.r_[[-np.abs(s[0]) * 2] * (order % 2), np.ravel([(-b / 100 + 1j * b, -b / 100 - 1j * b) for b in spread])]
+    count = s.size
+    for _ in range(iterations):
+        basis, a_matrix, b_vector = _partial_fractions(s, poles)
+        denominator = np.prod(s[:, None] - poles, axis=1)
+        numerator = s[:, None] ** np.arange(zeros + 1) / denominator[:, None]
+        columns = np.column_stack([numerator, -h[:, None] * basis, -h]) * weight[:, None]
+        mean = np.r_[np.zeros(zeros + 1), np.sum(basis.real, axis=0), count] * np.linalg.norm(h * weight) / count
+        system = np.vstack([columns.real, columns.imag, mean])
+        target = np.r_[np.zeros(2 * count), mean[-1]]
+        norms = np.linalg.norm(system, axis=0)
+        solution, *_ = np.linalg.lstsq(system / norms, target, rcond=None)
+        solution /= norms
+        sigma, constant = solution[zeros + 1:-1], solution[-1]
+        if not abs(constant) > 1e-8:
+            raise MeasureError("the vector fit of the response lost its weighting function")
+        poles = np.linalg.eigvals(a_matrix - np.outer(b_vector, sigma / constant))
+        if not np.all(np.isfinite(poles)):
+            raise MeasureError("the vector fit of the response did not converge")
+        # unstable poles are mirrored into the left half-plane
+        poles = _conjugate_pairs(np.where(poles.real > 0, -poles.conj(), poles))
+    return poles
+
+
+def _conjugate_pairs(poles, tolerance=1e-9):
+    """Poles as exact reals and conjugate pairs, the pairs in (p, p*) order with Im p > 0."""
+    real = np.sort(poles[np.abs(poles.imag) <= tolerance * np.abs(poles)].real)
+    upper = poles[poles.imag > tolerance * np.abs(poles)]
+    upper = upper[np.argsort(np.abs(upper))]
+    return np.r_[real, np.ravel([(p, p.conjugate()) for p in upper])]
+
+
+def _partial_fractions(s, poles):
+    """Real basis 1/(s - a) of each real pole and the pair sum and difference of each complex one,
+    with the state matrix and input vector whose eigenvalues relocate them."""
+    order = poles.size
+    basis = np.zeros((s.size, order), dtype=complex)
+    a_matrix = np.zeros((order, order))
+    b_vector = np.zeros(order)
+    index = 0
+    while index < order:
+        a = poles[index]
+        if a.imag == 0:
+            basis[:, index] = 1 / (s - a.real)
+            a_matrix[index, index] = a.real
+            b_vector[index] = 1
+            index += 1
+        else:
+            basis[:, index] = 1 / (s - a) + 1 / (s - a.conjugate())
+            basis[:, index + 1] = 1j / (s - a) - 1j / (s - a.conjugate())
+            a_matrix[index:index + 2, index:index + 2] = [[a.real, a.imag], [-a.imag, a.real]]
+            b_vector[index] = 2
+            index += 2
+    return basis, a_matrix, b_vector
+
+
+def _sort_poles(found, poles, pairs):
+    """(real poles, list of pole pairs) in the counts asked for.
+
+    Complex pairs of lowest Q become two real poles at their magnitude when
+    there are more than pairs; the real poles nearest each other in
+    frequency form pairs when there are fewer.
+    """
+    real = list(found[found.imag == 0].real)
+    upper = [p for p in found if p.imag > 0]
+    upper.sort(key=lambda p: -p.real / abs(p))
+    while len(upper) > pairs:
+        magnitude = abs(upper.pop())
+        real += [-magnitude, -magnitude]
+    grouped = [(p, p.conjugate()) for p in upper]
+    real.sort()
+    while len(grouped) < pairs:
+        logs = np.log(-np.array(real))
+        nearest = int(np.argmin(np.abs(np.diff(logs))))
+        grouped.append((complex(real[nearest]), complex(real[nearest + 1])))
+        del real[nearest:nearest + 2]
+    real = np.minimum(np.array(real, dtype=float), -1e-12)
+    return real, grouped
+
+
+def _numerator(s, h, poles, zeros):
+    """(gain, roots in s) of the numerator of the given order that best fits h over the fixed poles."""
+    denominator = np.ones_like(s)
+    for a in poles:
+        denominator *= 1 - s / a
+    columns = s[:, None] ** np.arange(zeros + 1) / (denominator * h)[:, None]
+    system = np.vstack([columns.real, columns.imag])
+    norms = np.linalg.norm(system, axis=0)
+    coefficients, *_ = np.linalg.lstsq(system / norms, np.r_[np.ones(s.size), np.zeros(s.size)], rcond=None)
+    coefficients = (coefficients / norms).real
+    if not coefficients[0] or not np.all(np.isfinite(coefficients)):
+        raise MeasureError("the response has no gain at DC that a fit can start from")
+    roots = np.roots(coefficients[::-1]) if zeros else np.zeros(0)
+    # A complex pair of zeros starts as a double real zero of its magnitude
+    roots = np.where(roots.imag != 0, np.sign(roots.real) * np.abs(roots), roots.real).astype(float)
+    roots = np.r_[roots, np.full(zeros - roots.size, np.inf)]
+    return float(coefficients[0]), roots
 
 
 def fit_input(f, y_in, h, band, max_error=0.02):

@@ -47,6 +47,32 @@ def test_a_gain_of_positive_sign_stays_positive():
     assert result.gain == pytest.approx(6.2, rel=1e-4)
 
 
+def wide_core(f):
+    jf = 1j * f
+    return (-5.9 * (1 + jf / 14e6) * (1 + jf / 150e6) * (1 - jf / 155e9)
+            / ((1 + jf / 20e6) * (1 + jf / 120e6) * (1 + jf / 45e9) * (1 + jf / 85e9)))
+
+
+def test_a_response_perturbed_in_its_last_digits_gives_the_same_fit():
+    f = np.geomspace(1e4, 1e11, 141)
+    rng = np.random.default_rng(20)
+    fits = []
+    for _ in range(6):
+        wobble = 1e-9 * (rng.standard_normal(f.size) + 1j * rng.standard_normal(f.size))
+        fits.append(fit.fit_poles(f, wide_core(f) * (1 + wobble), poles=4, zeros=3, band=(1e6, 60e9)))
+        wobble = 1e-9 * (rng.standard_normal(F.size) + 1j * rng.standard_normal(F.size))
+        result = fit.fit_poles(F, post_amp(F) * (1 + wobble), poles=1, pairs=2, zeros=1, band=(3e8, 40e9))
+        assert result.poles == pytest.approx((35e9,), rel=1e-3)
+        assert np.ravel(sorted(result.pairs)) == pytest.approx((22e9, 0.75, 44e9, 0.8), rel=1e-3)
+        assert result.zeros == pytest.approx((-75e9,), rel=1e-3)
+    for result in fits:
+        assert result.gain == pytest.approx(-5.9, rel=1e-4)
+        assert result.poles == pytest.approx((20e6, 120e6, 45e9, 85e9), rel=1e-3)
+        assert sorted(result.zeros) == pytest.approx((-155e9, 14e6, 150e6), rel=1e-3)
+        assert result.error_db < 1e-3 and result.error_deg < 1e-2
+        assert result.poles == pytest.approx(fits[0].poles, rel=1e-6)
+
+
 def test_too_low_an_order_is_refused():
     with pytest.raises(MeasureError, match="miss the response"):
         fit.fit_poles(F, post_amp(F), poles=1, band=(3e8, 40e9))
