@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))  # run by path, so the root is not on sys.path
 
 import numpy as np  # noqa: E402
 
-from measure import channel, decks, noise, post, response, wrdata  # noqa: E402
+from measure import channel, decks, noise, post, recovery, response, wrdata  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 CHANNEL_TOP = "../cells/colbond_rx.sp"
@@ -48,6 +48,12 @@ def model_card(params):
 
 # COMPARISON
 
+def settling(folder, waveform, log):
+    times = post.echoed(log, ["t_on", "t_off"])
+    t, vectors = wrdata.read(folder / waveform, ["vout"], scale="time")
+    return recovery.settling(t, vectors["vout"], times["t_on"], times["t_off"])
+
+
 def in_rms(path):
     f, vectors = wrdata.read(path, ["inoise_spectrum"], scale="frequency")
     return noise.integrated_rms(f, vectors["inoise_spectrum"], noise.ROW_BAND)
@@ -64,6 +70,7 @@ def measure(folder):
     params, figures, out_levels = fit_model(folder, log)
     channel_ac = simulate("ac.sp", folder, header, "channel_ac")
     noise_log = simulate("noise.sp", folder, header, "channel_noise")
+    recovery_log = simulate("model_recovery_channel.sp", folder, header, "recovery_channel")
     channel_noise = in_rms(folder / "noise_density.txt")
 
     # The white input noise is sized so that the model gives the channel's noise row.
@@ -75,6 +82,7 @@ def measure(folder):
     params["in_density"] *= channel_noise / model_noise
     (folder / "model_params.sp").write_text(model_card(params))
     simulate("model_pulse.sp", folder, header, "model_pulse")
+    model_recovery_log = simulate("model_recovery.sp", folder, header, "recovery_model")
 
     op_error = max(post.echoed(text, ["op_error_mv"])["op_error_mv"]
                    for text in (log, channel_ac, noise_log))
@@ -108,6 +116,16 @@ def measure(folder):
         name = f"pulse{amplitude * 1e6:.0f}"
         pulses[f"{name}_mv"] = model_levels[amplitude] * 1e3
         pulses[f"{name}_error_pct"] = 100 * (model_levels[amplitude] - out_levels[amplitude]) / out_levels[amplitude]
+
+    # A record that does not settle leaves the settling row without a value,
+    # and the other figures are still printed
+    try:
+        settle_model = settling(folder, "recovery_model.txt", model_recovery_log)
+        settle_transistors = settling(folder, "recovery_channel.txt", recovery_log)
+        compared.update(settle_1ma_ns=settle_model * 1e9, settle_1ma_transistor_ns=settle_transistors * 1e9,
+                        settle_1ma_ratio=recovery.settling_ratio(settle_model, settle_transistors))
+    except MeasureError as error:
+        notes.append(f"no settling figures: {error}")
 
     return {
         **figures,

@@ -21,6 +21,8 @@ PLATEAU = 0.15e-9  # the end of each pulse, averaged for its level
 # pairs. Its stage 2 emitter zero lies far above the band unless the
 # degeneration is large, so a second zero is fitted only where one is not
 # enough. The post amplifier is fitted above the offset loop.
+# The gain steps carry the core output only up to the swing that takes the
+# output to its limit, which keeps an overload from charging them.
 # The fits and limits always give the model; their errors are figures that
 # rows hold to the bounds, so that a circuit the model fits badly is
 # measured and fails a row rather than stopping the bench.
@@ -111,7 +113,7 @@ def fit_channel(op, ac, zout, tran, temp_c):
         "vin0": op["vin0_v"], "r_f": r_f, "c_in": c_in, "r_b": r_b, "a0": -core.gain,
         "f_s1z": zeros[0], "f_s1p": poles[0], "f_s2z": zeros[1], "f_s2p": poles[1],
         "f_c1": poles[2], "f_c2": poles[3], "f_cz": zeros[2],
-        "v_core": v_core, "n_core": n_core, "i_be": i_be,
+        "v_core": v_core, "n_core": n_core, "v_step": v_sat / -post_amp.gain, "i_be": i_be,
         "g0": -post_amp.gain / load, "f_p1": post_amp.poles[0], "f_q1": f_q1, "q_q1": q_q1,
         "f_q2": f_q2, "q_q2": q_q2, "f_pz1": post_zeros[0], "f_pz2": post_zeros[1],
         "v_sat": v_sat / load, "n_sat": n_sat, "r_out": r_out, "vcm": op["vcm_v"],

@@ -31,6 +31,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real f_cz = -150G;
     parameter real v_core = 0.28 from (0:inf);  // limit of the core output
     parameter real n_core = 4 from [1:inf);
+    parameter real v_step = 0.046 from (0:inf);  // largest core output that the gain steps carry
     parameter real i_be = 1n from [0:inf);      // input junction, beyond its small-signal part
     parameter real in_density = 14p from [0:inf);   // input noise current, A/sqrt(Hz)
 
@@ -58,7 +59,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real iref0 = 99u from (0:inf);
     parameter real idd0 = 26m from [0:inf);     // channel supply current at iref0
 
-    real v_in, x_s1, x_s2, x_c1, i_corr, v_tia, x_p1, v_open;
+    real v_in, x_c1, x_core, x_step, x_s1, x_s2, i_corr, v_tia, x_p1, v_open;
 
     // x / (1 + |x/level|^n)^(1/n), written so that it cannot overflow
     analog function real limited;
@@ -88,13 +89,20 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         v_in = V(IN, VSS) - vin0;
 
         // core; a zero is its stage's direct share beside the pole's low-pass
-        I(s1) <+ V(s1) - v_in + ddt(V(s1)) / (`M_TWO_PI * f_s1p);
-        x_s1 = a0 * (f_s1p / f_s1z * v_in + (1 - f_s1p / f_s1z) * V(s1));
+        I(c1) <+ V(c1) - a0 * v_in + ddt(V(c1)) / (`M_TWO_PI * f_c1);
+        x_c1 = f_c1 / f_cz * a0 * v_in + (1 - f_c1 / f_cz) * V(c1);
+        x_core = limited(x_c1, v_core, n_core);
+
+        // The gain steps act on the limited core output, and only up to
+        // v_step of it. Driven from IN, they would be charged by its rise in
+        // an overload and hold the output off its rest for several ns, which
+        // the transistors do not.
+        x_step = limited(x_core, v_step, n_sat);
+        I(s1) <+ V(s1) - x_step + ddt(V(s1)) / (`M_TWO_PI * f_s1p);
+        x_s1 = f_s1p / f_s1z * x_step + (1 - f_s1p / f_s1z) * V(s1);
         I(s2) <+ V(s2) - x_s1 + ddt(V(s2)) / (`M_TWO_PI * f_s2p);
         x_s2 = f_s2p / f_s2z * x_s1 + (1 - f_s2p / f_s2z) * V(s2);
-        I(c1) <+ V(c1) - x_s2 + ddt(V(c1)) / (`M_TWO_PI * f_c1);
-        x_c1 = f_c1 / f_cz * x_s2 + (1 - f_c1 / f_cz) * V(c1);
-        I(c2) <+ V(c2) + limited(x_c1, v_core, n_core) + ddt(V(c2)) / (`M_TWO_PI * f_c2);
+        I(c2) <+ V(c2) + x_core - x_step + x_s2 + ddt(V(c2)) / (`M_TWO_PI * f_c2);
 
         // input: R_F to the core output, C_IN behind the base resistance, and
         // the junction that takes the photocurrent once the core output limits

@@ -77,6 +77,8 @@ def test_core_input_and_post_amplifier_come_back(nominal):
     # the model's post amplifier is open-circuit, so the loaded gain and limit are scaled up
     assert params["g0"] == pytest.approx(7.5 / LOADED, rel=2e-3)
     assert params["v_sat"] == pytest.approx(0.34 / LOADED, rel=2e-2)
+    # the gain steps carry the core output up to the swing that takes the output to its limit
+    assert params["v_step"] == pytest.approx(0.34 / 7.5, rel=2e-2)
     assert (params["f_q1"], params["q_q1"], params["f_q2"], params["q_q2"]) == pytest.approx(
         (21e9, 0.7, 37e9, 0.82), rel=2e-2)
     assert figures["a_core"] == pytest.approx(abs(core(np.array([1e9]))[0]), rel=1e-3)
