@@ -11,7 +11,7 @@
 module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     inout IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS;
     electrical IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS;
-    electrical b, s1, s2, c1, c2;           // core
+    electrical b, s1, s2, c1, c2, q;        // core
     electrical p1, q1, w1, q2, w2;          // post amplifier and buffer
     electrical acc;                         // offset loop integrator
 
@@ -32,6 +32,11 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real v_core = 0.28 from (0:inf);  // limit of the core output
     parameter real n_core = 4 from [1:inf);
     parameter real v_step = 0.046 from (0:inf);  // largest core output that the gain steps carry
+    // The block runs drive IN with no photodiode, so IN falls too fast after
+    // an overload to show the storage, and t_sat is not fitted. 60 ps puts
+    // the model's settling after a 1 mA pulse in the photodiode fixture
+    // within 1.7 times the transistors' at every corner (model_settle_1ma).
+    parameter real t_sat = 60p from [0:inf);
     parameter real i_be = 1n from [0:inf);      // input junction, beyond its small-signal part
     parameter real in_density = 14p from [0:inf);   // input noise current, A/sqrt(Hz)
 
@@ -91,7 +96,13 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         // core; a zero is its stage's direct share beside the pole's low-pass
         I(c1) <+ V(c1) - a0 * v_in + ddt(V(c1)) / (`M_TWO_PI * f_c1);
         x_c1 = f_c1 / f_cz * a0 * v_in + (1 - f_c1 / f_cz) * V(c1);
-        x_core = limited(x_c1, v_core, n_core);
+
+        // An overdrive beyond the limit is stored for t_sat and holds the
+        // core in its limit for a while after the drive has gone, as the
+        // saturated transistors do. It has no share in the small-signal
+        // response.
+        I(q) <+ V(q) - (x_c1 - limited(x_c1, v_core, n_core)) + ddt(V(q)) * t_sat;
+        x_core = limited(x_c1 + V(q), v_core, n_core);
 
         // The gain steps act on the limited core output, and only up to
         // v_step of it. Driven from IN, they would be charged by its rise in
