@@ -69,6 +69,38 @@ def correction_range(ia0, ia50, total):
     return float((total - ia0) / slope)
 
 
+def post_params(post_amp, load, v_sat, n_sat, suffix=""):
+    """The model's post amplifier parameters, open-circuit, from its fit and limit into the load."""
+    zeros = sorted(post_amp.zeros, key=abs) + [FAR_ZERO_HZ] * (2 - len(post_amp.zeros))
+    (f_q1, q_q1), (f_q2, q_q2) = sorted(post_amp.pairs)
+    params = {"g0": -post_amp.gain / load, "f_p1": post_amp.poles[0], "f_q1": f_q1, "q_q1": q_q1,
+              "f_q2": f_q2, "q_q2": q_q2, "f_pz1": zeros[0], "f_pz2": zeros[1],
+              "v_sat": v_sat / load, "n_sat": n_sat}
+    return {name + suffix: value for name, value in params.items()}
+
+
+def fit_low_gain(ac, tran, r_out):
+    """The low-gain post amplifier's parameters from block runs with LOWGAIN high, and their figures.
+
+    ac: (f, v_fb, v_out) per ampere into IN; tran: (t, v_fb, v_out) over the pulses;
+    r_out: the followers' source resistance from the high-gain fit.
+    """
+    f, v_fb, v_out = ac
+    post_amp = fit_post_amp(f, v_out / v_fb)
+    load = LOAD_OHM / (LOAD_OHM + 2 * r_out)
+    t, tran_fb, tran_out = tran
+    fb_levels, out_levels = plateaus(t, tran_fb), plateaus(t, tran_out)
+    v_sat, n_sat, out_error = fit.fit_limit([post_amp.gain * fb_levels[a] for a in FITTED],
+                                            [out_levels[a] for a in FITTED], strict=False)
+    params = post_params(post_amp, load, v_sat, n_sat, "_lg")
+    figures = {
+        "post_gain_lg_db": 20 * np.log10(-post_amp.gain), "out_limit_lg_mv": v_sat * 1e3,
+        "fit_error_lg_db": post_amp.error_db, "fit_error_lg_deg": post_amp.error_deg,
+        "out_limit_error_lg_pct": 100 * out_error,
+    }
+    return params, figures, out_levels
+
+
 def fit_channel(op, ac, zout, tran, temp_c):
     """The model's parameters from the block runs, and the figures that describe them.
 
@@ -106,17 +138,14 @@ def fit_channel(op, ac, zout, tran, temp_c):
 
     poles = sorted(core.poles)
     zeros = sorted(core.zeros, key=abs)
-    post_zeros = sorted(post_amp.zeros, key=abs) + [FAR_ZERO_HZ] * (2 - len(post_amp.zeros))
-    (f_q1, q_q1), (f_q2, q_q2) = sorted(post_amp.pairs)
+    (f_q1, _), (f_q2, _) = sorted(post_amp.pairs)
     iref = FIXTURE_IREF_A - op["viref_v"] / FIXTURE_RIREF_OHM
     params = {
         "vin0": op["vin0_v"], "r_f": r_f, "c_in": c_in, "r_b": r_b, "a0": -core.gain,
         "f_s1z": zeros[0], "f_s1p": poles[0], "f_s2z": zeros[1], "f_s2p": poles[1],
         "f_c1": poles[2], "f_c2": poles[3], "f_cz": zeros[2],
         "v_core": v_core, "n_core": n_core, "v_step": v_sat / -post_amp.gain, "i_be": i_be,
-        "g0": -post_amp.gain / load, "f_p1": post_amp.poles[0], "f_q1": f_q1, "q_q1": q_q1,
-        "f_q2": f_q2, "q_q2": q_q2, "f_pz1": post_zeros[0], "f_pz2": post_zeros[1],
-        "v_sat": v_sat / load, "n_sat": n_sat, "r_out": r_out, "vcm": op["vcm_v"],
+        **post_params(post_amp, load, v_sat, n_sat), "r_out": r_out, "vcm": op["vcm_v"],
         "k_int": 2 * np.pi * fl / zt_ref, "i_range": correction_range(op["corr_ia0_ua"] * 1e-6, op["corr_ia50_ua"] * 1e-6, op["corr_it_ua"] * 1e-6),
         "viref": op["viref_v"], "iref0": iref, "idd0": op["idd_ma"] * 1e-3 - FIXTURE_IREF_A,
     }

@@ -14,6 +14,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     electrical b, s1, s2, c1, c2, q;        // core
     electrical p1, q1, w1, q2, w2;          // post amplifier and buffer
     electrical acc;                         // offset loop integrator
+    electrical p1l, q1l, w1l, q2l, w2l;     // post amplifier in low gain
 
     // TIA core: gain to the R_F return, two gain steps below 1 GHz, two poles
     // and a zero; zeros of negative frequency lie in the right half-plane
@@ -54,6 +55,23 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real r_out = 14 from (0:inf);     // each follower's source resistance
     parameter real vcm = 1.24;
 
+    // post amplifier and buffer in low gain
+    parameter real g0_lg = 2.4 from (0:inf);
+    parameter real f_p1_lg = 55G from (0:inf);
+    parameter real f_q1_lg = 21G from (0:inf);
+    parameter real q_q1_lg = 0.7 from (0:inf);
+    parameter real f_q2_lg = 37G from (0:inf);
+    parameter real q_q2_lg = 0.8 from (0:inf);
+    parameter real f_pz1_lg = -80G;
+    parameter real f_pz2_lg = 1e15;
+    parameter real v_sat_lg = 0.44 from (0:inf);
+    parameter real n_sat_lg = 5 from [1:inf);
+
+    // mode pins, CMOS levels on VDD
+    parameter real v_pin_width = 50m from (0:inf);  // input swing that takes a pin from low to high
+    parameter real r_off = 1M from (0:inf);         // leakage of each output in standby
+    parameter real r_pull = 600k from (0:inf);      // pull-down inside each pin, so an open pin reads low
+
     // offset loop: half of the correction at IN, half at the dummy input
     parameter real k_int = 7k from (0:inf);     // correction current rate, A/s per V of output
     parameter real i_range = 130u from (0:inf); // DC photocurrent that ends the correction range
@@ -64,7 +82,8 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real iref0 = 99u from (0:inf);
     parameter real idd0 = 26m from [0:inf);     // channel supply current at iref0
 
-    real v_in, x_c1, x_core, x_step, x_s1, x_s2, i_corr, v_tia, x_p1, v_open;
+    real v_in, x_c1, x_core, x_step, x_s1, x_s2, i_corr, v_tia, x_p1, x_p1l, v_open;
+    real low_gain, hold, standby, frozen;
 
     // x / (1 + |x/level|^n)^(1/n), written so that it cannot overflow
     analog function real limited;
@@ -90,8 +109,22 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         beyond = 0.02 * (softplus((x - 1) / 0.02) - softplus((-x - 1) / 0.02));
     endfunction
 
+    // 0 for a pin below VDD/2, 1 above, smoothly
+    analog function real pin;
+        input v, vdd, width;
+        real v, vdd, width;
+        pin = 0.5 * (1 + tanh((v - vdd / 2) / width));
+    endfunction
+
     analog begin
         v_in = V(IN, VSS) - vin0;
+        low_gain = pin(V(LOWGAIN, VSS), V(VDD, VSS), v_pin_width);
+        hold = pin(V(HOLD, VSS), V(VDD, VSS), v_pin_width);
+        standby = pin(V(STANDBY, VSS), V(VDD, VSS), v_pin_width);
+        frozen = 1 - (1 - hold) * (1 - standby);
+        I(LOWGAIN, VSS) <+ V(LOWGAIN, VSS) / r_pull;
+        I(HOLD, VSS) <+ V(HOLD, VSS) / r_pull;
+        I(STANDBY, VSS) <+ V(STANDBY, VSS) / r_pull;
 
         // core; a zero is its stage's direct share beside the pole's low-pass
         I(c1) <+ V(c1) - a0 * v_in + ddt(V(c1)) / (`M_TWO_PI * f_c1);
@@ -123,9 +156,10 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         I(IN, VSS) <+ i_be * (limexp(v_in / $vt) - 1 - v_in / $vt);
         I(IN, VSS) <+ white_noise(in_density * in_density, "input");
 
-        // offset loop: the integrator stops just past the end of the range
+        // offset loop: the integrator stops just past the end of the range,
+        // and holds its state in hold and in standby
         i_corr = i_range * tanh(V(acc));
-        I(acc) <+ V(acc) / a_int + 1e3 * beyond(V(acc) / 3) - V(OUTP, OUTN);
+        I(acc) <+ (1 - frozen) * (V(acc) / a_int - V(OUTP, OUTN)) + 1e3 * beyond(V(acc) / 3);
         I(acc) <+ ddt(V(acc)) * i_range / k_int;
         I(IN, VSS) <+ i_corr / 2;
         v_tia = V(c2) + i_corr / 2 * r_f * a0 / (1 + a0);
@@ -136,14 +170,21 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         `PAIR(x_p1, q1, w1, f_q1, q_q1)
         `PAIR(V(q1) + f_q1 / f_pz2 * V(w1), q2, w2, f_q2, q_q2)
 
-        // output limit, then the followers
-        v_open = limited(V(q2), v_sat, n_sat);
-        I(OUTP, VSS) <+ (V(OUTP, VSS) - vcm - v_open / 2) / r_out;
-        I(OUTN, VSS) <+ (V(OUTN, VSS) - vcm + v_open / 2) / r_out;
+        // post amplifier in low gain, beside the high-gain one
+        I(p1l) <+ V(p1l) - v_tia + ddt(V(p1l)) / (`M_TWO_PI * f_p1_lg);
+        x_p1l = -g0_lg * (f_p1_lg / f_pz1_lg * v_tia + (1 - f_p1_lg / f_pz1_lg) * V(p1l));
+        `PAIR(x_p1l, q1l, w1l, f_q1_lg, q_q1_lg)
+        `PAIR(V(q1l) + f_q1_lg / f_pz2_lg * V(w1l), q2l, w2l, f_q2_lg, q_q2_lg)
 
-        // The supply current follows the reference current. The model does
-        // not depend on VDD, so it is not for start-up or supply records.
+        // output limit, then the followers, which are off in standby
+        v_open = (1 - low_gain) * limited(V(q2), v_sat, n_sat) + low_gain * limited(V(q2l), v_sat_lg, n_sat_lg);
+        I(OUTP, VSS) <+ (1 - standby) * (V(OUTP, VSS) - vcm - v_open / 2) / r_out + V(OUTP, VSS) / r_off;
+        I(OUTN, VSS) <+ (1 - standby) * (V(OUTN, VSS) - vcm + v_open / 2) / r_out + V(OUTN, VSS) / r_off;
+
+        // The supply current follows the reference current, and stops in
+        // standby, where the reference pin still takes its own. The model does
+        // not depend on VDD, so it is not for start-up, wake-up or supply records.
         I(IREF, VSS) <+ V(IREF, VSS) * iref0 / viref;
-        I(VDD, VSS) <+ idd0 * max(V(IREF, VSS), 0) / viref;
+        I(VDD, VSS) <+ (1 - standby) * idd0 * max(V(IREF, VSS), 0) / viref;
     end
 endmodule

@@ -126,3 +126,42 @@ def test_a_pulse_record_that_stops_early_fails():
     keep = t < 15e-9
     with pytest.raises(MeasureError):
         fitted(tran=(t[keep], v_in[keep], v_fb[keep], v_out[keep]))
+
+
+# LOW GAIN
+
+def post_amp_low(f):
+    jf = 1j * f
+    return -1.9 * (1 - jf / 90e9) / ((1 + jf / 60e9) * pair(jf, 24e9, 0.75) * pair(jf, 40e9, 0.8))
+
+
+def low_gain_runs():
+    f, _, v_fb, _ = small_signal()
+    t, _, fb, _ = pulses()
+    return (f, v_fb, post_amp_low(f) * v_fb), (t, fb, limit(1.9 * -fb, 0.34, 5.0))
+
+
+def test_low_gain_post_amplifier_comes_back():
+    params, figures, levels = channel.fit_low_gain(*low_gain_runs(), 14.0)
+    assert params["g0_lg"] == pytest.approx(1.9 / LOADED, rel=2e-3)
+    assert (params["f_q1_lg"], params["q_q1_lg"], params["f_q2_lg"], params["q_q2_lg"]) == pytest.approx(
+        (24e9, 0.75, 40e9, 0.8), rel=2e-2)
+    assert params["v_sat_lg"] == pytest.approx(0.34 / LOADED, rel=2e-2)
+    assert figures["post_gain_lg_db"] == pytest.approx(20 * np.log10(1.9), abs=0.01)
+    assert figures["fit_error_lg_db"] < 0.01 and figures["out_limit_error_lg_pct"] < 1
+    assert levels[200e-6] == pytest.approx(limit(-1.9 * limit(-478.0 * 200e-6, 0.28, 6.0), 0.34, 5.0), rel=1e-2)
+    assert not any(name in params for name in ("g0", "v_sat", "f_q1"))
+
+
+def test_low_gain_follows_the_load():
+    # a follower resistance twice as high needs a higher open-circuit gain for the same output
+    low, _, _ = channel.fit_low_gain(*low_gain_runs(), 14.0)
+    high, _, _ = channel.fit_low_gain(*low_gain_runs(), 28.0)
+    assert high["g0_lg"] / low["g0_lg"] == pytest.approx((100 + 56) / (100 + 28), rel=1e-6)
+
+
+def test_a_low_gain_record_that_stops_early_fails():
+    ac, (t, fb, out) = low_gain_runs()
+    keep = t < 15e-9
+    with pytest.raises(MeasureError):
+        channel.fit_low_gain(ac, (t[keep], fb[keep], out[keep]), 14.0)
