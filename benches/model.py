@@ -13,20 +13,29 @@ from measure.errors import MeasureError  # noqa: E402
 
 CHANNEL_TOP = "../cells/colbond_rx.sp"
 COMPARED = (50e-6, 100e-6, 300e-6, 500e-6)  # pulse levels printed against the transistors'
+LOW_GAIN_COMPARED = 200e-6  # the low-gain level held against the transistors'
 
 
 # DECKS
 
-def simulate(deck, folder, header, name):
+def simulate(deck, folder, header, name, low_gain=False):
     """Run one bench deck in the run folder, with the sign-off netlist in place of the channel's blocks.
 
     The channel top's own text comes without its block includes, because the netlist
-    holds those blocks (the TIA pair from its layout).
+    holds those blocks (the TIA pair from its layout). With low_gain, LOWGAIN is held high.
     """
     channel_top = [f".include {os.environ['SIGNOFF_NETLIST']}", f".include {folder / 'channel.sp'}"]
     card = [f".include {folder / 'model_params.sp'}"]
-    text = decks.localize(deck, header, {CHANNEL_TOP: channel_top, "model_params.sp": card})
+    replace = {CHANNEL_TOP: channel_top, "model_params.sp": card}
+    if low_gain:
+        replace["pins.sp"] = [f".include {decks.BENCHES / 'pins.sp'}", ".param lowgain=1"]
+    text = decks.localize(deck, header, replace)
     return decks.run(text, folder, name)
+
+
+def keep(folder, written, kept):
+    """Rename what a deck wrote, so that a later deck does not overwrite it."""
+    (folder / written).replace(folder / kept)
 
 
 # FITS
@@ -39,6 +48,12 @@ def fit_model(folder, log):
     return channel.fit_channel(
         op, (f, ac["v(in)"], ac["vfb"], ac["vout"]), (f_out, zout["zout"]),
         (t, tran["v(in)"], tran["vfb"], tran["vout"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def fit_low_gain(folder, r_out):
+    f, ac = wrdata.read(folder / "blocks_lowgain_ac.txt", ["vfb", "vout"], scale="frequency")
+    t, tran = wrdata.read(folder / "blocks_lowgain_tran.txt", ["vfb", "vout"], scale="time")
+    return channel.fit_low_gain((f, ac["vfb"], ac["vout"]), (t, tran["vfb"], tran["vout"]), r_out)
 
 
 def model_card(params):
@@ -68,6 +83,11 @@ def measure(folder):
 
     log = simulate("model_blocks.sp", folder, header, "blocks")
     params, figures, out_levels = fit_model(folder, log)
+    simulate("model_lowgain.sp", folder, header, "blocks_lowgain")
+    params_low, figures_low, out_levels_low = fit_low_gain(folder, params["r_out"])
+    params.update(params_low)
+    simulate("ac.sp", folder, header, "channel_ac_lowgain", low_gain=True)
+    keep(folder, "ac.txt", "ac_lowgain.txt")
     channel_ac = simulate("ac.sp", folder, header, "channel_ac")
     noise_log = simulate("noise.sp", folder, header, "channel_noise")
     recovery_log = simulate("model_recovery_channel.sp", folder, header, "recovery_channel")
@@ -127,8 +147,32 @@ def measure(folder):
     except MeasureError as error:
         notes.append(f"no settling figures: {error}")
 
+    # LOW GAIN
+    simulate("model_ac.sp", folder, header, "model_ac_lowgain", low_gain=True)
+    simulate("model_pulse.sp", folder, header, "model_pulse_lowgain", low_gain=True)
+    f, model = wrdata.read(folder / "model_ac.txt", ["zt"], scale="frequency")
+    f_t, transistors = wrdata.read(folder / "ac_lowgain.txt", ["zt"], scale="frequency")
+    low = {"zt_lowgain_dbohm": response.level_db(f, model["zt"], reference),
+           "zt_lowgain_transistor_dbohm": response.level_db(f_t, transistors["zt"], reference)}
+    try:
+        bw, bw_transistors = (response.bandwidth(f, model["zt"], reference),
+                              response.bandwidth(f_t, transistors["zt"], reference))
+        low.update(bw_lowgain_ghz=bw / 1e9, bw_lowgain_transistor_ghz=bw_transistors / 1e9,
+                   bw_lowgain_error_pct=100 * abs(bw - bw_transistors) / bw_transistors)
+    except MeasureError as error:
+        notes.append(f"no low-gain bandwidth figures: {error}")
+    t, pulse = wrdata.read(folder / "model_pulse.txt", ["vout"], scale="time")
+    level = channel.plateaus(t, pulse["vout"])[LOW_GAIN_COMPARED]
+    low.update(pulse200_lowgain_mv=level * 1e3,
+               pulse200_lowgain_error_pct=100 * (level - out_levels_low[LOW_GAIN_COMPARED]) / out_levels_low[LOW_GAIN_COMPARED])
+    figures_low["fit_error_db"] = max(figures["fit_error_db"], figures_low.pop("fit_error_lg_db"))
+    figures_low["fit_error_deg"] = max(figures["fit_error_deg"], figures_low.pop("fit_error_lg_deg"))
+    figures_low["out_limit_error_pct"] = max(figures["out_limit_error_pct"], figures_low.pop("out_limit_error_lg_pct"))
+
     return {
         **figures,
+        **figures_low,
+        **low,
         "zt_dbohm": response.level_db(f, model["zt"], reference),
         "zt_transistor_dbohm": response.level_db(f_t, transistors["zt"], reference),
         "in_density_pa": params["in_density"] * 1e12,
