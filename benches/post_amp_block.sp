@@ -28,7 +28,15 @@ einn sn cm dn 0 -0.5
 rsp sp inp 190
 rsn sn inn 190
 
-xpost inp inn postp postn vbn vddpost 0 post_amp
+* MODES
+* High gain and on. The low-gain part below sets both sources to zero, so lg
+* then sits on VDD.
+vlg lg vdd {-vdd}
+vlgb lgb 0 {vdd}
+vsby sby 0 0
+vsbyb sbyb 0 {vdd}
+
+xpost inp inn postp postn vbn vddpost 0 lg lgb sby sbyb post_amp
 xbuf postp postn outp outn vbn vddbuf 0 out_buffer
 
 * LOADS
@@ -63,7 +71,7 @@ let vds[7] = v(outn)
 let sink_vds_min_v = vecmin(vds)
 print sink_vds_min_v
 * Collector-emitter voltage of every HBT
-let vce = vector(20)
+let vce = vector(22)
 let vce[0] = v(xpost.c1n) - v(xpost.e1p)
 let vce[1] = v(xpost.c1p) - v(xpost.e1n)
 let vce[2] = v(xpost.n1p) - v(xpost.c1p)
@@ -84,6 +92,8 @@ let vce[16] = v(postp) - v(xpost.g3p)
 let vce[17] = v(postn) - v(xpost.g3n)
 let vce[18] = v(vdd) - v(outp)
 let vce[19] = v(vdd) - v(outn)
+let vce[20] = v(xpost.n2n) - v(xpost.e2lp)
+let vce[21] = v(xpost.n2p) - v(xpost.e2ln)
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 print vce_max_v vce_min_v
@@ -148,5 +158,59 @@ let gain_step50_db = db((v50p - v50m)/0.1)
 let step_comp_db = gain_step10_db - gain_step50_db
 let step25_comp_db = gain_step10_db - gain_step25_db
 print gain_step10_db gain_step25_db gain_step50_db step_comp_db step25_comp_db
+
+* LOW GAIN
+* The input reaches +-100 mV, the TIA output for a 200 uA pulse. Without
+* the reset the first sweep point does not converge after the transient.
+reset
+alter vlg dc=0
+alter vlgb dc=0
+dc vd -0.1505 0.1505 0.001
+let vout_lg = v(outp) - v(outn)
+let slope_lg = deriv(vout_lg)
+meas dc gain_lin_lg find slope_lg at=0
+let gain_lg_db = db(gain_lin_lg)
+meas dc vout_p100_lg find vout_lg at=0.1
+meas dc vout_p10_lg find vout_lg at=0.01
+let vout_p100_lg_mv = vout_p100_lg*1e3
+meas dc vout_m100_lg find vout_lg at=-0.1
+meas dc vout_m10_lg find vout_lg at=-0.01
+let dc_comp100_lg_db = db((vout_p10_lg - vout_m10_lg)*10/(vout_p100_lg - vout_m100_lg))
+print gain_lg_db vout_p100_lg_mv dc_comp100_lg_db
+
+op
+let idd_lg_ma = (i(vpost) + i(vbuf))*1e3
+let vds_lg = vector(4)
+let vds_lg[0] = v(xpost.u1)
+let vds_lg[1] = v(xpost.e2lp)
+let vds_lg[2] = v(xpost.e2ln)
+let vds_lg[3] = v(xpost.t3)
+let sink_vds_min_lg_v = vecmin(vds_lg)
+print idd_lg_ma sink_vds_min_lg_v
+
+ac dec 40 100meg 100g
+let vac_lg = v(outp) - v(outn)
+let vacdb_lg = db(vac_lg)
+meas ac gain_ac_lg_db find vacdb_lg at=100meg
+let rel_lg = vacdb_lg - gain_ac_lg_db
+meas ac peak_lg_db max rel_lg
+meas ac bw_lg when rel_lg=-3 fall=1
+let bw_lg_ghz = bw_lg/1e9
+let gain_step_db = ac1.gain_ac_db - gain_ac_lg_db
+print gain_ac_lg_db bw_lg_ghz peak_lg_db gain_step_db
+
+* The same steps scaled by two hold +-20 mV, +-50 mV and +-100 mV.
+alter einp gain=1
+alter einn gain=-1
+tran 1p 2.4n
+let vt_lg = v(outp) - v(outn)
+meas tran l20p avg vt_lg from=300p to=400p
+meas tran l20m avg vt_lg from=700p to=800p
+meas tran l100p avg vt_lg from=1.9n to=2n
+meas tran l100m avg vt_lg from=2.3n to=2.4n
+let gain_step20_lg_db = db((l20p - l20m)/0.04)
+let gain_step100_lg_db = db((l100p - l100m)/0.2)
+let step_comp_lg_db = gain_step20_lg_db - gain_step100_lg_db
+print gain_step20_lg_db gain_step100_lg_db step_comp_lg_db
 .endc
 .end

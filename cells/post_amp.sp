@@ -2,14 +2,15 @@
 
 * STAGE 1
 * Each side of the input pair is two instances, so that their area mismatch
-* draws average. The cascodes on VDD keep the Miller capacitance off the TIA
-* loads. The input devices then see Vce = VDD - INP, 0.43 V at ss_cold.
+* draws average. The cascodes keep the Miller capacitance off the TIA loads,
+* with their bases on VDD except in standby. The input devices then see
+* Vce = VDD - INP, 0.43 V at ss_cold.
 xq1pa c1n INP e1p VSS npn13G2 Nx=1
 xq1pb c1n INP e1p VSS npn13G2 Nx=1
 xq1na c1p INN e1n VSS npn13G2 Nx=1
 xq1nb c1p INN e1n VSS npn13G2 Nx=1
-xq1cp n1p VDD c1p VSS npn13G2 Nx=2
-xq1cn n1n VDD c1n VSS npn13G2 Nx=2
+xq1cp n1p cb c1p VSS npn13G2 Nx=2
+xq1cn n1n cb c1n VSS npn13G2 Nx=2
 xre1p e1p t1 VSS rppd w=2.5u l=1.2u   ; 150 ohm, heavy degeneration holds C_IN near 7.5 fF
 xre1n e1n t1 VSS rppd w=2.5u l=1.2u
 xm1 t1 VBN VSS VSS sg13_hv_nmos w=125u l=1u ng=25   ; 1.25 mA
@@ -24,8 +25,10 @@ xrl1n s1n n1n VSS rppd w=2u l=1.45u
 * the stage 1 load, which holds its drop to leave 0.30 V there at ss_cold.
 xqe1p VDD n1p d1p VSS npn13G2 Nx=3
 xqe1n VDD n1n d1n VSS npn13G2 Nx=3
-xrd1p d1p VSS VSS rppd w=1u l=5.56u   ; 1.5 kohm, 0.9 mA
-xrd1n d1n VSS VSS rppd w=1u l=5.56u
+xrd1p d1p k1p VSS rppd w=1u l=5.19u   ; 1.5 kohm with its foot switch, 0.9 mA
+xrd1n d1n k1n VSS rppd w=1u l=5.19u
+xmk1p k1p SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4   ; 95 ohm, off in standby
+xmk1n k1n SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xbk1p d1p f1p VSS rsil w=2u l=0.5u   ; 6 ohm; the post_amp_loop bench opens these for its probes
 xbk1n d1n f1n VSS rsil w=2u l=0.5u
 xqf1p n1p f1p g1p VSS npn13G2 Nx=1
@@ -33,24 +36,49 @@ xqf1n n1n f1n g1n VSS npn13G2 Nx=1
 xrf1p g1p u1 VSS rppd w=1u l=1.74u   ; loop gain near 0.5
 xrf1n g1n u1 VSS rppd w=1u l=1.74u
 xmf1 u1 VBN VSS VSS sg13_hv_nmos w=20u l=1u ng=4   ; 0.20 mA
+xmf1l u1 vg2l VSS VSS sg13_hv_nmos w=20u l=1u ng=4   ; in low gain, so the pair stays linear at 200 uA
 
 * STAGE 2
+* LG moves the tail current from the main pair to a low-gain pair on the same
+* loads, so the load drop and every later operating point stay put. Only the
+* sink gates are switched.
 xq2p n2n d1p e2p VSS npn13G2 Nx=7   ; low current density keeps Vbe and re down
 xq2n n2p d1n e2n VSS npn13G2 Nx=7
 xre2p e2p t2 VSS rppd w=12u l=1.12u
 xre2n e2n t2 VSS rppd w=12u l=1.12u
-xm2 t2 VBN VSS VSS sg13_hv_nmos w=200u l=1u ng=40   ; 2.00 mA, lowest sink: 0.31 V at ss_cold
+xm2 t2 vg2 VSS VSS sg13_hv_nmos w=200u l=1u ng=40   ; 2.00 mA, lowest sink: 0.31 V at ss_cold
 xce2 e2p e2n cap_cmim w=8.51u l=8.51u   ; 110 fF; its emitter zero sets the ff_cold peaking
 xrs2p VDD s2p VSS rsil w=2u l=28.08u
 xrl2p s2p n2p VSS rppd w=3u l=1.11u
 xrs2n VDD s2n VSS rsil w=2u l=28.08u
 xrl2n s2n n2n VSS rppd w=3u l=1.11u
 
+* LOW-GAIN PAIR
+* Each emitter has a sink of its own and the degeneration lies between them,
+* because 1 mA through a common-tail resistor would leave that sink in triode
+* at ss_cold. The base resistors with the pair's input capacitance roll off
+* the TIA ringing, which grows at 200 uA.
+xrb2lp d1p b2lp VSS rppd w=1u l=3.27u   ; 900 ohm, under the 1 kohm of a low-impedance base
+xrb2ln d1n b2ln VSS rppd w=1u l=3.27u
+xq2lp n2n b2lp e2lp VSS npn13G2 Nx=3
+xq2ln n2p b2ln e2ln VSS npn13G2 Nx=3
+xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 420 ohm, 12 dB under the main pair
+xm2lp e2lp vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10   ; 1.00 mA each, short for less drain capacitance
+xm2ln e2ln vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10
+
+* TAIL STEERING
+xmg2 vg2 LGB VBN VSS sg13_hv_nmos w=2u l=0.5u   ; carries no DC, with the gate it filters VBN
+xmg2z vg2 LG VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmg2l vg2l LG VBN VSS sg13_hv_nmos w=2u l=0.5u
+xmg2lz vg2l LGB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
 * FOLLOWERS AND ACTIVE FEEDBACK 2
 xqe2p VDD n2p d2p VSS npn13G2 Nx=3
 xqe2n VDD n2n d2n VSS npn13G2 Nx=3
-xrd2p d2p VSS VSS rppd w=1u l=4.59u   ; 1.25 kohm, 1.0 mA
-xrd2n d2n VSS VSS rppd w=1u l=4.59u
+xrd2p d2p k2p VSS rppd w=1u l=4.22u   ; 1.25 kohm with its foot switch, 1.0 mA
+xrd2n d2n k2n VSS rppd w=1u l=4.22u
+xmk2p k2p SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
+xmk2n k2n SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xbk2p d2p f2p VSS rsil w=2u l=0.5u
 xbk2n d2n f2n VSS rsil w=2u l=0.5u
 xqf2p n2p f2p g2p VSS npn13G2 Nx=1
@@ -84,6 +112,16 @@ xqf3n OUTN f3n g3n VSS npn13G2 Nx=1
 xrf3p g3p u3 VSS rppd w=1u l=2.2u
 xrf3n g3n u3 VSS rppd w=1u l=2.2u
 xmf3 u3 VBN VSS VSS sg13_hv_nmos w=80u l=1u ng=16   ; 0.80 mA
+
+* CASCODE BASE LINE
+* In standby the line drops to 0.57 VDD, so that the input devices and the
+* cascodes split VDD below 1.6 V each while the TIA outputs fall to 0 V. The
+* divider only draws current in standby.
+xmcb cb SBY VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
+xccb VDD cb cap_cmim w=8u l=8u   ; 96 fF
+xrcb1 VDD cb VSS rppd w=0.5u l=475u   ; 250 kohm
+xrcb2 cb cbs VSS rppd w=0.5u l=775u   ; 400 kohm, 3.8 uA at 2.5 V
+xmcbs cbs SBY VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * WIRE LOADS
 xw1p n1p VSS cparasitic c=2f
