@@ -23,6 +23,8 @@ xrl1n s1n n1n VSS rppd w=2u l=1.45u
 * Resistor sinks keep the follower outputs light, because an HV NMOS drain
 * adds about 0.5 fF per um. The stage 2 and feedback tails sit two Vbe below
 * the stage 1 load, which holds its drop to leave 0.30 V there at ss_cold.
+* The foot switches open the sinks in standby. They sit at the VSS end, where
+* their drains hide behind the resistors.
 xqe1p VDD n1p d1p VSS npn13G2 Nx=3
 xqe1n VDD n1n d1n VSS npn13G2 Nx=3
 xrd1p d1p k1p VSS rppd w=1u l=5.19u   ; 1.5 kohm with its foot switch, 0.9 mA
@@ -62,7 +64,7 @@ xrb2lp d1p b2lp VSS rppd w=1u l=3.27u   ; 900 ohm, under the 1 kohm of a low-imp
 xrb2ln d1n b2ln VSS rppd w=1u l=3.27u
 xq2lp n2n b2lp e2lp VSS npn13G2 Nx=3
 xq2ln n2p b2ln e2ln VSS npn13G2 Nx=3
-xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 420 ohm, 12 dB under the main pair
+xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 410 ohm, 12 dB under the main pair
 xm2lp e2lp vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10   ; 1.00 mA each, short for less drain capacitance
 xm2ln e2ln vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10
 
@@ -114,11 +116,11 @@ xrf3n g3n u3 VSS rppd w=1u l=2.2u
 xmf3 u3 VBN VSS VSS sg13_hv_nmos w=80u l=1u ng=16   ; 0.80 mA
 
 * CASCODE BASE LINE
-* In standby the line drops to 0.57 VDD, so that the input devices and the
+* In standby the line drops to 0.62 VDD, so that the input devices and the
 * cascodes split VDD below 1.6 V each while the TIA outputs fall to 0 V. The
 * divider only draws current in standby.
-xmcb cb SBY VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2
-xccb VDD cb cap_cmim w=8u l=8u   ; 96 fF
+xmcb cb SBY VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2   ; carries only the cascode base current
+xccb VDD cb cap_cmim w=8u l=8u   ; 96 fF, holds the bases to VDD at high frequency
 xrcb1 VDD cb VSS rppd w=0.5u l=475u   ; 250 kohm
 xrcb2 cb cbs VSS rppd w=0.5u l=775u   ; 400 kohm, 3.8 uA at 2.5 V
 xmcbs cbs SBY VSS VSS sg13_hv_nmos w=1u l=0.5u
