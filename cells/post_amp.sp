@@ -13,7 +13,7 @@ xq1cp n1p cb c1p VSS npn13G2 Nx=2
 xq1cn n1n cb c1n VSS npn13G2 Nx=2
 xre1p e1p t1 VSS rppd w=2.5u l=1.2u   ; 150 ohm, heavy degeneration holds C_IN near 7.5 fF
 xre1n e1n t1 VSS rppd w=2.5u l=1.2u
-xm1 t1 VBN VSS VSS sg13_hv_nmos w=125u l=1u ng=25   ; 1.25 mA
+xm1 t1 vg1 VSS VSS sg13_hv_nmos w=125u l=1u ng=25   ; 1.25 mA
 xrs1p VDD s1p VSS rsil w=2u l=45.05u   ; rsil share of the load rises with temperature like 1/gm
 xrl1p s1p n1p VSS rppd w=2u l=1.45u
 xrs1n VDD s1n VSS rsil w=2u l=45.05u
@@ -29,8 +29,8 @@ xqe1p VDD n1p d1p VSS npn13G2 Nx=3
 xqe1n VDD n1n d1n VSS npn13G2 Nx=3
 xrd1p d1p k1p VSS rppd w=1u l=5.19u   ; 1.5 kohm with its foot switch, 0.9 mA
 xrd1n d1n k1n VSS rppd w=1u l=5.19u
-xmk1p k1p SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4   ; 95 ohm, off in standby
-xmk1n k1n SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
+xmk1p k1p foot VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4   ; 95 ohm, off in standby
+xmk1n k1n foot VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xbk1p d1p f1p VSS rsil w=2u l=0.5u   ; 6 ohm; the post_amp_loop bench opens these for its probes
 xbk1n d1n f1n VSS rsil w=2u l=0.5u
 xqf1p n1p f1p g1p VSS npn13G2 Nx=1
@@ -81,8 +81,8 @@ xqe2p VDD n2p d2p VSS npn13G2 Nx=3
 xqe2n VDD n2n d2n VSS npn13G2 Nx=3
 xrd2p d2p k2p VSS rppd w=1u l=4.22u   ; 1.25 kohm with its foot switch, 1.0 mA
 xrd2n d2n k2n VSS rppd w=1u l=4.22u
-xmk2p k2p SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
-xmk2n k2n SBYB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
+xmk2p k2p foot VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
+xmk2n k2n foot VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xbk2p d2p f2p VSS rsil w=2u l=0.5u
 xbk2n d2n f2n VSS rsil w=2u l=0.5u
 xqf2p n2p f2p g2p VSS npn13G2 Nx=1
@@ -121,11 +121,32 @@ xmf3 u3 VBN VSS VSS sg13_hv_nmos w=80u l=1u ng=16   ; 0.80 mA
 * In standby the line drops to 0.62 VDD, so that the input devices and the
 * cascodes split VDD below 1.6 V each while the TIA outputs fall to 0 V. The
 * divider only draws current in standby.
-xmcb cb SBY VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2   ; carries only the cascode base current
+xmcb cb cbhold VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2   ; carries only the cascode base current
 xccb VDD cb cap_cmim w=8u l=8u   ; 96 fF, holds the bases to VDD at high frequency
 xrcb1 VDD cb VSS rppd w=0.5u l=475u   ; 250 kohm
 xrcb2 cb cbs VSS rppd w=0.5u l=775u   ; 400 kohm, 3.8 uA at 2.5 V
-xmcbs cbs SBY VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmcbs cbs cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* WAKE-UP ORDER
+* At wake-up the tails return with VBN well before VTIA lifts the TIA
+* outputs. Until cbhold has run down, stage 1 keeps its tail off and its
+* cascode line on the divider, so neither device carries current across a
+* stressed Vce. The run-down starts with VBN, because its sink is biased
+* from it.
+xmhu cbhold SBYB VDD VDD sg13_hv_pmos w=2u l=0.5u   ; up at once in standby
+xmhd cbhold VBN VSS VSS sg13_hv_nmos w=1u l=5u   ; about 2 uA
+xchd cbhold VSS cap_cmim w=14u l=14u   ; 0.3 pF
+xmhin cbrun cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
+xmhip cbrun cbhold VDD VDD sg13_hv_pmos w=3u l=0.5u
+xmt1 vg1 cbrun VBN VSS sg13_hv_nmos w=2u l=0.5u   ; carries no DC, so VBN is not loaded
+xmt1z vg1 cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* The follower sinks open some 30 ns after STANDBY rises, once VBN has
+* stopped the tails, so that no follower stops while the stage after it
+* still holds its collectors up.
+xmfu foot SBY VDD VDD sg13_hv_pmos w=4u l=0.5u
+xmfd foot SBY VSS VSS sg13_hv_nmos w=0.5u l=10u
+xcfd foot VSS cap_cmim w=8u l=8u   ; 0.1 pF beside the switch gates
 
 * WIRE LOADS
 xw1p n1p VSS cparasitic c=2f
