@@ -22,12 +22,14 @@ xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at t
 * hold it is steered into vfollow, which the follower keeps at the integrator
 * voltage, so no charge collects on gm_out to reach vint when HOLD falls.
 * Near 1.3 V neither device conducts well alone, so both switches are
-* transmission gates. Minimum devices move vint by under 0.1 mV at the edges.
+* transmission gates. At 0.6u their resistance with the gm_out capacitance
+* raised the loop's hump to 0.44 dB at ss_cold; at 3u it is 0.19 dB, and the
+* edges move the output by under 0.7 mV.
 * In standby xsrn/xsrp also keep vint apart from the unbiased transconductor.
-xsrn gm_out run vint VSS sg13_hv_nmos w=0.6u l=0.5u
-xsrp gm_out runb vint VDD sg13_hv_pmos w=0.6u l=0.5u
-xshn gm_out runb vfollow VSS sg13_hv_nmos w=0.6u l=0.5u
-xshp gm_out run vfollow VDD sg13_hv_pmos w=0.6u l=0.5u
+xsrn gm_out run vint VSS sg13_hv_nmos w=3u l=0.5u
+xsrp gm_out runb vint VDD sg13_hv_pmos w=3u l=0.5u
+xshn gm_out runb vfollow VSS sg13_hv_nmos w=3u l=0.5u
+xshp gm_out run vfollow VDD sg13_hv_pmos w=3u l=0.5u
 
 * SWITCH PHASES
 * run is high only with HOLD and STANDBY both low.
