@@ -700,3 +700,162 @@ Overload baseline took half of the edge
    end at the overload's half height, which holds half of the rising edge.
    Its own test, a flat 300 mV overload from a 2 mV baseline, read 2.75 mV.
    The baseline and level windows now end 100 ns before the edges.
+
+Modes
+-----
+
+The figures below come from ``signoff sim signoff/colbond.toml`` runs of the
+named bench on the schematic blocks with the extracted TIA pair, at the corner
+named, during the work that led to commit 83b3735.
+
+Operating point lost at ff_cold with the first standby switches
+   The first standby cut in the bias block pulled pptat to VDD with a PMOS
+   and switched the gate of the IREF mirror copy. The ``pulse``, ``ac`` and
+   ``open_pins`` decks then lost their operating point at ff_cold, where it
+   had been reached by source stepping. Taking the pptat pull-up out alone
+   restored it, so the PTAT core is now stopped by pulling its NMOS cascode
+   gates to VSS. The copy is cut at its source, with a matched always-on
+   switch under the IREF diode; that change was made in the same attempt and
+   was not shown to matter.
+
+Low-gain pair peaked at ff_cold
+   The first low-gain pair, with 100 um sinks on each emitter and no input
+   filter, gave 1.27 dB of peaking and 20.8% of overshoot on a 200 uA pulse
+   at ff_cold. The sinks' drain capacitance made an emitter zero. The sinks
+   were halved, and 900 ohm base resistors with 2 fF across the bases roll off
+   the TIA ringing, which grows at 200 uA.
+
+Expansion at 200 uA in low gain
+   The gain at 200 uA read 0.39 to 0.46 dB above the gain at 20 uA, because
+   stage 1's feedback pair (0.2 mA) was 78% steered. A second 0.2 mA feedback
+   tail that runs only in low gain (xmf1l) brought ff_cold to 0.21 dB.
+
+Low-gain base resistors above 1 kohm
+   With 1.5 kohm base resistors the low-gain pair counted as driven from high
+   impedance and reached 1.83 V against the 1.6 V limit. They are 900 ohm.
+
+Low-gain overshoot at ff_cold with 0.8 and 0.88 nH
+   In low gain the overshoot on a 200 uA pulse is 10.8% (0.8 nH) and 12.9%
+   (0.88 nH) at ff_cold, against 10%. The TIA output itself overshoots 9.2%
+   at 10 uA and 16.1% at 200 uA there (0.88 nH), and the post amplifier only
+   trims it. Three attempts were recorded:
+
+   - as built (2 fF across the low-gain bases): 10.8% and 12.9%;
+   - 4 fF across the bases: 8.1%, but 5.5 GHz of low-gain bandwidth at
+     ss_hot, against 6 GHz;
+   - narrower low-gain sinks: 10.6%, with the low-gain pair at 1.986 V of
+     Vce at ss_cold against 2.0 V.
+
+   The row stays open with its figure. A fix belongs in the TIA, which the
+   modes must leave as drawn.
+
+Standby level of the cascode line
+   With the stage 1 cascode line on a divider at 0.57 VDD the cascodes sat at
+   1.536 V at ss_cold. 0.62 VDD balances them against the input devices while
+   the TIA outputs fall to 0 V.
+
+Stress at wake-up
+   The ``standby`` bench first gave 2.27 V across a stage 1 input device at
+   ff_hot, 65 ns after STANDBY fell. VBN, and with it the stage 1 tail, comes
+   back well before VTIA lifts the TIA outputs, while the cascode line had
+   returned to VDD at once. Holding the line on its divider until a node
+   (cbhold) has run down from VBN moved the fault to the cascodes (1.79 V at
+   ff_cold), which then carried the tail current with their bases on the
+   divider, and a 0.72 VDD divider moved it back to the input devices (1.68 V
+   at ff_hot) and lost the operating point at ss_hot. The kept design also
+   holds the stage 1 tail off until cbhold has run down, so neither device
+   of stage 1 conducts across a high Vce. The worst figure is now 1.56 V at
+   ff_cold, and wake-up takes 0.63 to 0.73 us.
+
+Channel that did not wake
+   The first tail hold passed VBN to the stage 1 sink through an NMOS held on
+   by SBYB, against a pull-down held on by cbhold. The pair drew current from
+   VBN, which fell to 0.52 V, too low to run cbhold down, so the channel
+   never woke (the ``standby`` bench could not find a settled output). The
+   pass device is now driven from an inverter of cbhold and carries no DC.
+
+Follower sinks opened before the tails
+   The foot switches under the follower sinks opened with STANDBY, while VBN
+   still held the stage 2 and 3 tails for some ns, so a stage 2 device held
+   1.69 V (ss_cold) with its base left by its follower. The foot switch gates
+   now fall through a weak pull-down on 0.1 pF, about 30 ns after STANDBY.
+   A first version had the pull-up on the wrong phase, which kept the sinks
+   open in normal operation, and the ``standby`` bench showed a channel that
+   did not settle.
+
+Offset loop hump at ss_cold
+   The integrator switches of the first hold cut were 0.6 um transmission
+   gates. Their resistance with the capacitance of the transconductor output
+   raised the offset loop's hump near 24 MHz from 0.15 to 0.44 dB at ss_cold
+   (``ac``, 0.8 nH). At 3 um it is 0.19 dB; the HOLD edges then move the
+   output by 0.29 to 0.61 mV (``hold`` at ss_cold, tt and ff_cold), against
+   3.6 mV.
+
+Transconductor output floated up in standby
+   With the tails off, the transconductor output rose to 2.6 V at ff_hot, and
+   the integrator drifted 0.25 mV over 10 us and took a 13 mV kick at
+   wake-up. Small PMOS pulls now turn both mirrors off in standby: 0.015 mV
+   of drift and a 5.6 mV kick, which the loop settles with the rest of the
+   wake-up.
+
+Recovery from a 1 mA return in hold
+   With HOLD high the output is back within 3.6 mV (2% of a 50 uA level) of
+   its level 4.3 to 9.0 ns after a 1 mA, 500 ps return, at four corners,
+   against 2 ns. Without self-heating the channel settles from below, with
+   -3.2 mV left 2 ns after the return (tt). The self-heating of the post
+   amplifier and buffer adds a bump of +4 to +5 mV near 4 ns, which decays
+   with the devices' thermal time constants; turning it off in any one stage
+   of the post amplifier brings the recovery under 1 ns. Three attempts were
+   recorded at tt, with the 0.6 um integrator switches:
+
+   - as built: 6.50 ns, with 4.29 mV left from 2 ns on;
+   - stage 3 and the output followers at Nx=9 instead of 6: 6.36 ns;
+   - also stage 2 at Nx=10 instead of 7: 5.88 ns, with 3.85 mV left.
+
+   None was kept, because each added capacitance for no pass. With the 3 um
+   switches the figure is 4.34 ns at tt and 5.22 ns at ss_cold. The row stays
+   open with its figure.
+
+First hold fault too weak
+   The first planted hold fault drove only the PMOS of the integrator switch
+   from the wrong phase and moved the hold figures by under 1 mV at tt, so no
+   row caught it. The kept fault drives the steering gate from the wrong
+   phase: 25.9 mV over 10 us of HOLD at tt.
+
+Wake-up read on the difference alone
+   In standby both outputs fall together, so their difference stays within
+   5 mV and the first wake-up figure was 0. The bench now holds each output
+   and their difference to their levels before standby.
+
+Open pins at ff_hot
+   The open-pin deck lost its operating point at ff_hot, and at ss_hot with a
+   nodeset, because the open pins are held only by their pull-downs. It now
+   starts from a supply ramp, which is also the case it stands for.
+
+Vectors lost between analyses
+   The gain step of the ``ac`` deck read vectors of an earlier analysis after
+   a second ``ac`` had made a new plot, and ngspice stopped with "no such
+   vector". The values now pass between analyses as ``set`` variables.
+
+Pole fit that depended on the host
+   On a host without AVX-512 the core fit of the model tests landed in
+   another minimum (f_s2z and f_s2p 6% off, 0.83 dB of error). The guessed
+   starts with an early exit are replaced by starts from a vector fit of the
+   data (30 relaxed relocations, at the asked order and one above). The first
+   vector fit, unrelaxed and with a free numerator, gave 3.3 dB on the real
+   core; the relaxed form holds the numerator to the asked zeros. At ff_cold
+   the post amplifier's fit still lost a pole to the offset loop's doublet
+   until the start one order higher was added. A test now perturbs known
+   responses by parts in 1e9 and gets the same fit.
+
+Model recovery after 1 mA
+   Driving the model's slow gain steps from the limited core output still
+   left 6.7 ns of settling at tt, because they charged fully while the core
+   was limited; capping their drive at the core swing that takes the output
+   to its limit fixed that. Without a storage time the ratio of settling
+   times was 0.25 at ff_cold, where the transistors hold their limit after
+   the pulse and then undershoot. The block runs drive IN with no photodiode,
+   so the storage cannot be fitted there; t_sat is a fixed 60 ps chosen at tt
+   and ff_cold, and ss_hot, ss_cold and ff_hot check it. A stored charge on
+   the input junction, fitted from the block run, was tried and gave a 5.6 ns
+   tail at ff_cold.

@@ -9,7 +9,8 @@ Closing the corners added the crossing cases X1 to X4, and the plan for the
 drawn TIA pair was reviewed for cases L1 to L5. The first Verilog-A model and
 its bench (commit 1cf2f70) were reviewed by working cases through the model
 alone in ngspice and refitting it from stored block runs, which gave cases
-M1 to M11. The table keeps each case
+M1 to M11. A review of commit 70313a6 gave V1 to V3, and the plan for the
+three modes was reviewed for cases D1 to D5. The table keeps each case
 that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
@@ -327,3 +328,76 @@ in ``signoff/``; "design bench" means a make target with no row.
      - The fitting moved into a module with tests on synthetic block data
        (two gain steps, pole pairs, both limits, the junction, the range).
      - ``tests/test_channel.py``.
+   * - V1
+     - On a host without AVX-512 the model's pole fit lands in another
+       minimum, so two fit tests fail (f_s2z and f_s2p 6% off, 0.83 dB of
+       error), and the model bench could move the same way.
+     - high
+     - Starts from a vector fit of the data in place of guessed starts with
+       an early exit; every Python package pinned by ``make setup``.
+     - a test that perturbs known responses by parts in 1e9 and gets the same
+       fit within the known-answer tolerances; ``requirements.txt`` and
+       ``constraints.txt``.
+   * - V2
+     - The model settles to 2% of the peak 13.9 ns after a 1 mA pulse,
+       against 0.28 ns on the transistors, because its slow core states are
+       charged by the rise of IN in the overload.
+     - medium
+     - The gain steps act on the limited core output, up to the swing that
+       limits the output; an overdrive is stored for a fixed 60 ps.
+     - row model_settle_1ma (within a factor of 2 of the transistors, at
+       every corner and both wire lengths).
+   * - V3
+     - The drawn pair's configuration runs tia_loop, whose operating point
+       may come from ngspice's transient fallback, with no operating-point
+       row.
+     - low
+     - The row op_tia_loop in ``signoff/tia_pair.toml``.
+     - row op_tia_loop of the drawn pair.
+   * - D1
+     - In standby the post amplifier followers' resistor sinks, not biased
+       from VBN, draw about 5 mA (12.5 mW at tt in the first standby run).
+     - high
+     - HV NMOS foot switches at the VSS end of the sinks, mirror copies and
+       the loop's divider off in standby, and the standby budget of every
+       path from VDD.
+     - row standby_power at every corner; the standby budget in the
+       datasheet.
+   * - D2
+     - In standby the stage 1 cascodes keep their bases on VDD while the TIA
+       outputs fall with VTIA, so the input devices exceed both Vce limits
+       (2.11 V at tt in the first standby run).
+     - high
+     - The cascode line drops to 0.62 VDD in standby, and stays there with
+       the stage 1 tail off until the bias is back at wake-up.
+     - rows standby_vce_max and standby_vce_highz over 10 us of standby and
+       both transitions, with bases counted as driven only while their
+       drivers carry current.
+   * - D3
+     - With only the integrator path opened, the transconductor output
+       integrates a 1 mA return and hands the charge to the integrator when
+       HOLD falls, an output step of 4.7 to 6.8 mV.
+     - high
+     - During HOLD the transconductor output is steered into a node held at
+       the integrator voltage by a unity-gain follower, with two
+       transmission gates in antiphase.
+     - rows hold_shift, hold_release and hold_recovery; fault
+       hold_switch_phase (row hold_shift).
+   * - D4
+     - A gain step in stage 3 overdrives stage 2 at 200 uA and expands the
+       level by about 1 dB.
+     - medium
+     - The step is taken in stage 2 by a second degenerated pair on the
+       same loads, with the tail steered at the sink gates.
+     - rows lowgain_step, lowgain_linearity, lowgain_overshoot,
+       lowgain_bw and lowgain_peaking; the ``post_amp_block`` design bench
+       to the 200 uA level at ff_cold; row model_pulse200_lowgain.
+   * - D5
+     - A LOWGAIN change moves the output offset, and HOLD would freeze the
+       moved offset.
+     - medium
+     - LOWGAIN changes only while HOLD is low, at least 1 us before a
+       listening window; the datasheet says so.
+     - rows lowgain_offset_on and lowgain_offset_off (16 samples at every
+       corner).
+

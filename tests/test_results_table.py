@@ -156,3 +156,36 @@ def test_datasheet_without_markers_fails(tmp_path):
     (tmp_path / "datasheet.rst").write_text("Colbond\n=======\n")
     with pytest.raises(SystemExit, match="no characteristics markers"):
         results_table.datasheet(tmp_path / "datasheet.rst", "none", f"{CONFIG}:{tmp_path}")
+
+
+def modes_case(tmp_path):
+    """The datasheet case with its linearity row named as a row of the modes, and a page with both marker pairs."""
+    config = tmp_path / "modes.toml"
+    config.write_text(CONFIG.read_text().replace('name = "linearity"', 'name = "lowgain_linearity"'))
+    (tmp_path / "run").mkdir()
+    folder = values_folder(tmp_path / "run", [line.replace("linearity,", "lowgain_linearity,") for line in VALUES])
+    page = tmp_path / "datasheet.rst"
+    page.write_text(f"{results_table.DATASHEET_START}\nold\n{results_table.DATASHEET_END}\n\nModes\n-----\n\n"
+                    f"{results_table.MODES_START}\nold modes\n{results_table.MODES_END}\n")
+    return config, folder, page
+
+
+def test_datasheet_puts_the_modes_in_their_own_table(tmp_path):
+    config, folder, page = modes_case(tmp_path)
+    assert any(line.startswith("lowgain_linearity,") for line in (folder / "values.csv").read_text().splitlines())
+    results_table.datasheet(page, "commit abc1234", f"{config}:{folder}")
+    main, modes = page.read_text().split("Modes\n-----")
+    assert "   * - lowgain_linearity\n" in modes and "   * - lowgain_linearity\n" not in main
+    assert "   * - zt\n" in main and "   * - zt\n" not in modes
+    assert ".. list-table:: Characteristics of the modes" in modes and "old modes" not in modes
+
+
+def test_datasheet_modes_markers_must_pair_and_be_filled(tmp_path):
+    config, folder, page = modes_case(tmp_path)
+    page.write_text(page.read_text().replace(results_table.MODES_END, ""))
+    with pytest.raises(SystemExit, match="only one of the modes markers"):
+        results_table.datasheet(page, "none", f"{config}:{folder}")
+    (tmp_path / "second").mkdir()
+    _, _, page = modes_case(tmp_path / "second")
+    with pytest.raises(SystemExit, match="no configuration has a row of the modes"):
+        results_table.datasheet(page, "none", f"{CONFIG}:{values_folder(tmp_path, VALUES)}")
