@@ -76,12 +76,37 @@ def pulses(folder):
     return t, vectors["vdiff"], times
 
 
+def low_gain_folder(spec, corner, wire):
+    """The ac run of a corner and wire length with LOWGAIN high; there must be exactly one."""
+    found = sorted((Path(spec) / "ac").glob(f"{corner}_lbw_{wire}_lowgain_1*"))
+    if len(found) != 1:
+        raise MeasureError(f"{Path(spec) / 'ac'}: {len(found)} low-gain runs at {corner} with {wire}, not one")
+    return found[0]
+
+
+def hold_run(spec):
+    folder = Path(spec) / "hold" / "tt"
+    times = post.echoed(post.read_text(folder / "run.log"), ["t_return_hold"])
+    t, vectors = wrdata.read(folder / "hold.txt", ["vdiff", "vhold"], scale="time")
+    return t, vectors["vdiff"], vectors["vhold"], times["t_return_hold"]
+
+
+def standby_run(spec):
+    folder = Path(spec) / "standby" / "tt"
+    times = post.echoed(post.read_text(folder / "run.log"), ["t_standby_on", "t_standby_off", "t_pulse_after"])
+    t, vectors = wrdata.read(folder / "standby.txt", ["vp", "vn", "idd"], scale="time")
+    return t, vectors["vp"], vectors["vn"], vectors["idd"], times
+
+
 def load(spec):
-    data = {"zt": {}, "noise": {}, "model": {}}
+    data = {"zt": {}, "noise": {}, "model": {}, "gains": {}}
     for corner in CORNERS:
         for wire in WIRES:
             data["zt"][corner, wire] = transimpedance(run_folder(spec, "ac", corner, wire) / "ac.txt")
+        data["gains"][corner] = transimpedance(low_gain_folder(spec, corner, TYPICAL_WIRE) / "ac.txt")
         data["noise"][corner] = noise_density(run_folder(spec, "noise", corner, TYPICAL_WIRE) / "noise_density.txt")
+    data["hold"] = hold_run(spec)
+    data["standby"] = standby_run(spec)
     data["pulse"] = pulses(run_folder(spec, "pulse", "tt", TYPICAL_WIRE))
     for corner in MODEL_CORNERS:
         for wire in MODEL_WIRES:
@@ -187,6 +212,65 @@ def plot_model(data, out, label, source):
     save(figure, out)
 
 
+def plot_gains(data, out, label, source):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        for curve, style in ((data["zt"][corner, TYPICAL_WIRE], "-"), (data["gains"][corner], "--")):
+            f, zt = curve
+            axes.semilogx(f, dbohm(zt), color=COLOURS[corner], linestyle=style, linewidth=1)
+    axes.set_xlim(*ZT_BAND)
+    top = max(dbohm(zt).max() for _, zt in data["zt"].values())
+    axes.set_ylim(top - 45, top + 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBohm)")
+    axes.set_title(f"Transimpedance in high gain and with LOWGAIN high, {wire_text(TYPICAL_WIRE)}", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+    handles += [Line2D([], [], color="0.4", linestyle="-", label="high gain"),
+                Line2D([], [], color="0.4", linestyle="--", label="low gain")]
+    axes.legend(handles=handles, fontsize=7, loc="lower center", ncol=2)
+    footnote(figure, label, f"ac bench, {source}")
+    save(figure, out)
+
+
+def plot_transitions(data, out, label, source):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+
+    # HOLD window with a 1 mA return, and the release
+    t, vdiff, vhold, t_return = data["hold"]
+    high = vhold > vhold.max() / 2
+    rise, fall = t[np.argmax(high)], t[len(high) - 1 - np.argmax(high[::-1])]
+    shown = (t >= rise - 0.3e-6) & (t <= fall + 0.6e-6)
+    left.plot((t[shown] - rise) * 1e6, vdiff[shown] * 1e3, color="black", linewidth=0.8)
+    left.axvspan(0, (fall - rise) * 1e6, color="tab:blue", alpha=0.1, label="HOLD high")
+    left.axvline((t_return - rise) * 1e6, color="tab:red", linestyle=":", linewidth=0.8, label="1 mA return")
+    left.set_ylim(-5, 5)
+    left.set_xlabel("time from HOLD rising (us)")
+    left.set_ylabel("differential output (mV)")
+    left.set_title("HOLD, last of two windows", fontsize=9)
+    left.legend(fontsize=6.5, loc="lower left")
+    left.grid(True, alpha=0.3)
+
+    # wake-up from STANDBY and the test pulse 1 us later
+    t, vp, vn, idd, times = data["standby"]
+    start = times["t_standby_off"] - 0.3e-6
+    shown = (t >= start) & (t <= times["t_pulse_after"] + 0.3e-6)
+    right.plot((t[shown] - start) * 1e6, vp[shown], color="black", linewidth=0.8, label="OUTP")
+    right.plot((t[shown] - start) * 1e6, vn[shown], color="0.5", linewidth=0.8, label="OUTN")
+    right.axvspan(0, 0.3, color="tab:blue", alpha=0.1, label="STANDBY high")
+    right.set_xlabel("time (us)")
+    right.set_ylabel("output (V)")
+    current = right.twinx()
+    current.plot((t[shown] - start) * 1e6, idd[shown] * 1e3, color="tab:orange", linewidth=0.8)
+    current.set_ylabel("supply current (mA)", color="tab:orange")
+    right.set_title("Wake-up, then a 50 uA pulse", fontsize=9)
+    right.legend(fontsize=6.5, loc="center right")
+    right.grid(True, alpha=0.3)
+    figure.suptitle("Mode transitions, tt, 0.8 nH", fontsize=9)
+    footnote(figure, label, f"hold and standby benches, {source}")
+    save(figure, out)
+
+
 def main(spec, label, out, config="signoff/colbond.toml"):
     source = f"transistor channel ({netlist_label(config)})"
     try:
@@ -199,6 +283,8 @@ def main(spec, label, out, config="signoff/colbond.toml"):
     plot_pulse(data, out / "pulse.png", label, source)
     plot_noise(data, out / "noise_density.png", label, source)
     plot_model(data, out / "model_vs_transistors.png", label, source)
+    plot_gains(data, out / "zt_gains.png", label, source)
+    plot_transitions(data, out / "modes.png", label, source)
 
 
 if __name__ == "__main__":
