@@ -718,6 +718,23 @@ Operating point lost at ff_cold with the first standby switches
    switch under the IREF diode; that change was made in the same attempt and
    was not shown to matter.
 
+Standby budget at ff_hot
+   Every path from VDD in standby, from the ``standby`` deck at ff_hot with
+   each block on a supply of its own (mean over the last 2 us of 10 us of
+   standby, commit 83b3735):
+
+   ==================================  ==========  ===========================
+   Path                                Current     Note
+   ==================================  ==========  ===========================
+   IREF pin (bench source on VDD)      100 uA      the reference diode stays on
+   post amplifier                      4.51 uA     cascode line divider, 4.04 uA
+   bias                                33 nA       leakage
+   output buffer                       5.2 nA      leakage
+   offset loop                         0.78 nA     leakage
+   mode pin buffers                    0.65 nA     leakage
+   whole supply                        104.55 uA   0.274 mW at 2.625 V
+   ==================================  ==========  ===========================
+
 Low-gain pair peaked at ff_cold
    The first low-gain pair, with 100 um sinks on each emitter and no input
    filter, gave 1.27 dB of peaking and 20.8% of overshoot on a 200 uA pulse
