@@ -33,9 +33,6 @@ def simulate(deck, folder, header, name, low_gain=False):
     return decks.run(text, folder, name)
 
 
-def keep(folder, written, kept):
-    """Rename what a deck wrote, so that a later deck does not overwrite it."""
-    (folder / written).replace(folder / kept)
 
 
 # FITS
@@ -86,8 +83,7 @@ def measure(folder):
     simulate("model_lowgain.sp", folder, header, "blocks_lowgain")
     params_low, figures_low, out_levels_low = fit_low_gain(folder, params["r_out"])
     params.update(params_low)
-    simulate("ac.sp", folder, header, "channel_ac_lowgain", low_gain=True)
-    keep(folder, "ac.txt", "ac_lowgain.txt")
+    simulate("model_channel_lowgain.sp", folder, header, "channel_ac_lowgain")
     channel_ac = simulate("ac.sp", folder, header, "channel_ac")
     noise_log = simulate("noise.sp", folder, header, "channel_noise")
     recovery_log = simulate("model_recovery_channel.sp", folder, header, "recovery_channel")
@@ -148,21 +144,22 @@ def measure(folder):
         notes.append(f"no settling figures: {error}")
 
     # LOW GAIN
+    # The model's decks write the files of the high-gain runs again, which are read above.
     simulate("model_ac.sp", folder, header, "model_ac_lowgain", low_gain=True)
     simulate("model_pulse.sp", folder, header, "model_pulse_lowgain", low_gain=True)
-    f, model = wrdata.read(folder / "model_ac.txt", ["zt"], scale="frequency")
-    f_t, transistors = wrdata.read(folder / "ac_lowgain.txt", ["zt"], scale="frequency")
-    low = {"zt_lowgain_dbohm": response.level_db(f, model["zt"], reference),
-           "zt_lowgain_transistor_dbohm": response.level_db(f_t, transistors["zt"], reference)}
+    f_low, model_low = wrdata.read(folder / "model_ac.txt", ["zt"], scale="frequency")
+    f_low_t, transistors_low = wrdata.read(folder / "ac_lowgain.txt", ["zt"], scale="frequency")
+    low = {"zt_lowgain_dbohm": response.level_db(f_low, model_low["zt"], reference),
+           "zt_lowgain_transistor_dbohm": response.level_db(f_low_t, transistors_low["zt"], reference)}
     try:
-        bw, bw_transistors = (response.bandwidth(f, model["zt"], reference),
-                              response.bandwidth(f_t, transistors["zt"], reference))
+        bw, bw_transistors = (response.bandwidth(f_low, model_low["zt"], reference),
+                              response.bandwidth(f_low_t, transistors_low["zt"], reference))
         low.update(bw_lowgain_ghz=bw / 1e9, bw_lowgain_transistor_ghz=bw_transistors / 1e9,
                    bw_lowgain_error_pct=100 * abs(bw - bw_transistors) / bw_transistors)
     except MeasureError as error:
         notes.append(f"no low-gain bandwidth figures: {error}")
-    t, pulse = wrdata.read(folder / "model_pulse.txt", ["vout"], scale="time")
-    level = channel.plateaus(t, pulse["vout"])[LOW_GAIN_COMPARED]
+    t_low, pulse_low = wrdata.read(folder / "model_pulse.txt", ["vout"], scale="time")
+    level = channel.plateaus(t_low, pulse_low["vout"])[LOW_GAIN_COMPARED]
     low.update(pulse200_lowgain_mv=level * 1e3,
                pulse200_lowgain_error_pct=100 * (level - out_levels_low[LOW_GAIN_COMPARED]) / out_levels_low[LOW_GAIN_COMPARED])
     figures_low["fit_error_db"] = max(figures["fit_error_db"], figures_low.pop("fit_error_lg_db"))

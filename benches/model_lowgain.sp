@@ -22,7 +22,8 @@ let vout = v(outp) - v(outn)
 wrdata blocks_lowgain_ac.txt vfb vout
 
 * LARGE SIGNAL
-tran 2p 22n
+* Steps of up to 10 ps, because only the levels at the ends of the pulses are fitted
+tran 10p 22n
 let vfb = v(xdut.xch.xtia.m_e2)
 let vout = v(outp) - v(outn)
 wrdata blocks_lowgain_tran.txt vfb vout

@@ -18,7 +18,7 @@ xpost tref tout postp postn vbn VDD VSS lg lgb sby sbyb post_amp   ; dummy on th
 xbuf postp postn OUTP OUTN vbn VDD VSS out_buffer
 
 * OFFSET LOOP AND BIAS
-xloop OUTP OUTN IN DIN vbn VDD VSS hld hldb sby sbyb dc_loop
+xloop OUTP OUTN IN DIN vbn VDD VSS hld hldb sby sbyb lg lgb dc_loop
 xbias IREF vtia vcas vbn VDD VSS sby sbyb bias
 
 * MODE PINS

@@ -1,4 +1,4 @@
-.subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS HLD HLDB SBY SBYB
+.subckt dc_loop SENSEP SENSEN IN DIN VBN VDD VSS HLD HLDB SBY SBYB LG LGB
 
 * SENSE FILTERS
 xrfp SENSEP fp VSS rppd w=1u l=7.6u   ; 2 kohm; with the input gates near 150 MHz
@@ -8,6 +8,7 @@ xrfn SENSEN fn VSS rppd w=1u l=7.6u
 * The cascodes hold both input drains at the same voltage, because the
 * mismatch of those drains left up to 1 mV of systematic offset.
 xmgt gm_tail VBN VSS VSS sg13_hv_nmos w=3u l=1u   ; 30 uA
+xmgtl gm_tail vgl VSS VSS sg13_hv_nmos w=6u l=1u   ; 60 uA more in low gain
 xmin1 gm_d1 fp gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2   ; 200 um2 each, 1 mV sigma with the load
 xmin2 gm_d2 fn gm_tail VSS sg13_hv_nmos w=60u l=3.4u ng=2
 xmcas1 gm_mirror vcasc gm_d1 VSS sg13_hv_nmos w=80u l=1u ng=8
@@ -16,6 +17,13 @@ xmld1 gm_mirror gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u   ; small, so the mirro
 xmld2 gm_out gm_mirror VDD VDD sg13_hv_pmos w=6u l=2u
 xmsm gm_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   ; standby: mirror off, so gm_out does not float up to VDD
 xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
+
+* LOW-GAIN RATE
+* Low gain takes 12 dB from the loop gain, so the transconductor gets twice
+* its tail three times there, which brings the loop back within 1 us of a
+* LOWGAIN change.
+xmgl vgl LG VBN VSS sg13_hv_nmos w=1u l=0.5u
+xmglz vgl LGB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * HOLD STEERING
 * While the loop runs, gm_out drives the integrator through xsrn/xsrp. In
@@ -41,9 +49,9 @@ xmrn runb run VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xmrp runb run VDD VDD sg13_hv_pmos w=1.5u l=0.5u
 
 * INTEGRATOR FOLLOWER
-* A unity-gain OTA. Its 40 uA tail takes the whole 30 uA that the
-* transconductor gives when a strong return saturates it.
-xmft f_tail VBN VSS VSS sg13_hv_nmos w=4u l=1u   ; 40 uA
+* A unity-gain OTA. Its 100 uA tail takes the whole 90 uA that the
+* transconductor gives in low gain when a strong return saturates it.
+xmft f_tail VBN VSS VSS sg13_hv_nmos w=10u l=1u   ; 100 uA
 xmf1 f_mirror vint f_tail VSS sg13_hv_nmos w=10u l=1u
 xmf2 vfollow vfollow f_tail VSS sg13_hv_nmos w=10u l=1u
 xmfl1 f_mirror f_mirror VDD VDD sg13_hv_pmos w=10u l=1u
