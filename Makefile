@@ -31,10 +31,19 @@ build/model/colbond_rx.osdi: model/colbond_rx.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# The configurations run side by side, so that each one's tail of long runs
+# is filled by the others; their reports follow in order.
 signoff: setup layout model
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
-check: test signoff
+check: setup layout model
+	$(MAKE) --no-print-directory -j 2 --output-sync=target test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -2,7 +2,7 @@ Colbond offset after the loop settles
 .include photodiode.sp
 .include fixture.sp
 .include ../cells/colbond_rx.sp
-.param lbw=0.8n idc=0
+.param lbw=0.8n idc=0 tstop=6u
 
 xdut in outp outn iref lowgain hold standby vdd 0 colbond_rx
 xpd pd in 0 photodiode
@@ -13,13 +13,14 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 
 * PINS
 * LOWGAIN goes high at 4 us and low again at 5 us, with HOLD low, and the
-* offset is read 1 us after each change.
+* offset is read 1 us after each change. A run with tstop=4u ends before.
 vlowgain lowgain_src 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
 rlowgain lowgain_src lowgain 50
 vhold hold_src 0 0
 rhold hold_src hold 50
 vstandby standby_src 0 0
 rstandby standby_src standby 50
+vstop stop 0 {tstop}   ; carries the stop time into the control block
 
 .save v(outp) v(outn) v(xdut.xch.xloop.vint) v(xdut.xch.xloop.fp) v(xdut.xch.xloop.fn)
 .save @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids] @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
@@ -27,7 +28,8 @@ rstandby standby_src standby 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 6u 0 1n
+let stop_time = @vstop[dc]
+tran 1n $&stop_time 0 1n
 let vdiff = v(outp) - v(outn)
 let vint = v(xdut.xch.xloop.vint)
 let vgm = v(xdut.xch.xloop.fp) - v(xdut.xch.xloop.fn)

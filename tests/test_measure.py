@@ -644,6 +644,18 @@ def test_post_offset(project):
     assert post(root, folder, "offset.py")[0].returncode != 0
 
 
+def test_post_offset_run_that_ends_before_the_lowgain_reads(project):
+    root, folder = project
+    t = np.linspace(0, 1e-6, 2001)
+    write_table(folder / "offset.txt", ["time", "vdiff", "vint", "vgm"],
+                [t, -0.003 + 0.05 * np.exp(-t / 20e-9), 1.2 + 0.1 * np.exp(-t / 50e-9), 1e-3 * t / 1e-6])
+    (folder / "run.log").write_text("ia_ua = 30\nit_ua = 100\nt_settled = 1e-6\nt_lowgain_up = 1e-6\nt_lowgain_down = 2e-6\n")
+    done, figures = post(root, folder, "offset.py")
+    assert done.returncode == 0, done.stderr
+    assert figures == pytest.approx({"offset_mv": 3, "vint_v": 1.2, "vgm_mv": 0.95, "range_share_pct": 40}, abs=1e-4)
+    assert "before the reads after the LOWGAIN changes" in done.stdout
+
+
 def test_post_startup(project):
     root, folder = project
     t = np.unique(np.round(np.r_[np.linspace(0, 30e-6, 30001), np.linspace(28.99e-6, 29.01e-6, 2001)], 15))

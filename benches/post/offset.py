@@ -1,4 +1,4 @@
-# Levels are means over the last 10% of the run up to t_settled, and over the 50 ns before each read 1 us after a LOWGAIN change; the times, ia_ua and it_ua are lines 'name = number' echoed into run.log.
+# Levels are means over the last 10% of the run up to t_settled, and over the 50 ns before each read 1 us after a LOWGAIN change where the run reaches it; the times, ia_ua and it_ua are lines 'name = number' echoed into run.log.
 import sys
 from pathlib import Path
 
@@ -18,22 +18,24 @@ def measure(folder):
     start = end - 0.1 * (end - t[0])
     settled = {name: step.window_mean(t, vectors[name], start, end) for name in ("vdiff", "vint", "vgm")}
 
-    after = {}
-    for change in ("t_lowgain_up", "t_lowgain_down"):
-        read = times[change] + READ_DELAY_S
-        after[change] = step.window_mean(t, vectors["vdiff"], read - READ_WINDOW_S, read)
-
     currents = post.echoed(log, ["ia_ua", "it_ua"])
     if currents["it_ua"] == 0:
         raise MeasureError("run.log gives it_ua = 0, so the range share is undefined")
-    return {
+    figures = {
         "offset_mv": abs(settled["vdiff"]) * 1e3,
         "vint_v": settled["vint"],
         "vgm_mv": settled["vgm"] * 1e3,
         "range_share_pct": 100 * abs(2 * currents["ia_ua"] / currents["it_ua"] - 1),
-        "lowgain_offset_mv": abs(after["t_lowgain_up"]) * 1e3,
-        "highgain_offset_mv": abs(after["t_lowgain_down"]) * 1e3,
-    }, []
+    }
+
+    # A run that ends before the reads after the LOWGAIN changes prints no
+    # figure for them, so a row on those figures has no value and fails.
+    if t[-1] < times["t_lowgain_down"] + READ_DELAY_S * (1 - 1e-6):
+        return figures, [f"the run ends at {t[-1]:.4g} s, before the reads after the LOWGAIN changes"]
+    for name, change in (("lowgain_offset_mv", "t_lowgain_up"), ("highgain_offset_mv", "t_lowgain_down")):
+        read = times[change] + READ_DELAY_S
+        figures[name] = abs(step.window_mean(t, vectors["vdiff"], read - READ_WINDOW_S, read)) * 1e3
+    return figures, []
 
 
 post.run(measure)
