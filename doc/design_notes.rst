@@ -876,3 +876,35 @@ Model recovery after 1 mA
    and ff_cold, and ss_hot, ss_cold and ff_hot check it. A stored charge on
    the input junction, fitted from the block run, was tried and gave a 5.6 ns
    tail at ff_cold.
+
+Output offset after LOWGAIN rose
+   The first full sign-off of the modes gave 6.59 mV of output offset 1 us
+   after LOWGAIN rose (ss_hot, sample 15 of 16), against 5 mV. The gain
+   change stepped the output by -39 mV there, and in low gain the loop,
+   with 12 dB less loop gain, settled it with a time constant of 350 ns that
+   grew to 870 ns at the hot corners. A second transconductor tail now runs
+   in low gain, three times the current in all, and the integrator
+   follower's tail grew from 40 to 100 uA to take it in hold: 3.84 mV at
+   ss_hot (``offset`` with 16 samples at ss_hot and ff_hot), and 65.16 mW
+   at tt in high gain.
+
+Modes at the crossings
+   The mode benches were run once at the four crossings of
+   ``signoff/crossings.toml`` (``signoff sim`` on the circuits of commit 6cdc690):
+
+   - ``standby``: 0.25 to 0.27 mW, wake-up in 0.61 to 0.72 us, the pulse
+     after wake-up within 0.001% of the one before, vce_max at most 1.84 V
+     and vce_highz at most 1.52 V;
+   - ``hold``: shift at most 0.51 mV and release at most 0.54 mV; the
+     recovery in hold is 3.89 ns at hbt_slow_res_low_cold, as at the locked
+     corners, and under 1 ns at the others;
+   - ``open_pins``: 129 to 228 mV for the 50 uA pulse;
+   - ``ac`` and ``pulse`` in low gain: a step of 11.4 to 13.2 dB, at least
+     7.99 GHz, at most 0.06 dB of peaking, at most 5.8% of overshoot and
+     0.24 dB between 200 and 20 uA;
+   - ``offset`` to 6 us with 16 samples: at most 3.35 mV 1 us after LOWGAIN
+     rose (ff_hot_low_vdd).
+
+   No mode missed there beyond the hold recovery, which is listed, so no
+   crossing row was added.
+
