@@ -48,7 +48,7 @@ check: setup layout model
 	@cat signoff/pending
 
 typical: setup layout model
-	for bench in ac noise pulse offset tia_loop dc_loop dc_loop_step vtia_loop post_amp_loop startup; do \
+	for bench in ac noise pulse offset tia_loop dc_loop dc_loop_step vtia_loop post_amp_loop startup standby hold open_pins; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 

@@ -51,9 +51,9 @@ therefore do not apply, and no digital implementation flow is run.
 | Cell | File | Contents |
 |---|---|---|
 | tia_pair | cells/tia_pair.sp | main and dummy shunt-feedback TIA: cascoded common-emitter stage, emitter follower, R_F |
-| post_amp | cells/post_amp.sp | three active-feedback gain stages with degenerated pairs |
+| post_amp | cells/post_amp.sp | three active-feedback gain stages with degenerated pairs, a low-gain pair in stage 2, standby switches |
 | out_buffer | cells/out_buffer.sp | emitter followers driving the 100 ohm load |
-| dc_loop | cells/dc_loop.sp | offset loop: sense filters, transconductor, integrator, HV NMOS correction at both TIA inputs |
+| dc_loop | cells/dc_loop.sp | offset loop: sense filters, transconductor, integrator with its hold steering and follower, HV NMOS correction at both TIA inputs |
 | bias | cells/bias.sp | IREF mirror and VBN, PTAT core, VTIA regulator with its core replica, VCAS, standby switches |
 | modes | cells/modes.sp | pull-downs and HV CMOS buffers of LOWGAIN, HOLD and STANDBY |
 | colbond_rx | cells/colbond_rx.sp | channel top (included by the benches) |
@@ -195,10 +195,14 @@ nodes. Its parameters are not fixed in the source: the sign-off's `model`
 bench fits them at each corner to block runs of the transistor channel
 (the TIA pair extracted), writes the fitted card into its run folder, and
 compares the model with the transistors in the photodiode fixture. The
-rows model_bw (the specification's 10%), model_zt, model_fl and
-model_pulse50 to model_pulse500 hold that comparison, and the rows
-model_fit_db, model_fit_deg, model_out_limit and model_core_limit hold the
-fits to their bounds. Records too long for
+rows model_bw (the specification's 10%), model_zt, model_fl,
+model_pulse50 to model_pulse500 and model_settle_1ma (settling after a
+1 mA pulse) hold that comparison, and the rows model_fit_db, model_fit_deg,
+model_out_limit and model_core_limit hold the fits to their bounds. The
+model takes the mode pins: a second post amplifier fitted to a block run
+with LOWGAIN high (rows model_bw_lowgain and model_pulse200_lowgain), an
+integrator that stops while HOLD or STANDBY is high, and no output or
+supply current in standby. Records too long for
 the sign-off runs are made with the model and kept in
 [doc/records.rst](doc/records.rst).
 
@@ -214,12 +218,15 @@ off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
 Run the channel at the typical corner and print its figures (this also sets up
-the Python environment in `build/venv`):
+the Python environment in `build/venv`, with the package versions pinned in
+`requirements.txt` and `constraints.txt`):
 
     make typical
 
-Pass the tests (the measurement tests, then the layout, then `signoff run`
-on every configuration in `signoff/`, then the list of open items):
+Pass the tests (the layout and the model are built first; the measurement
+tests then run beside `signoff run` on every configuration in `signoff/`,
+the configurations side by side, and the list of open items is printed
+last):
 
     make check
 
