@@ -66,6 +66,14 @@ def settling(folder, waveform, log):
     return recovery.settling(t, vectors["vout"], times["t_on"], times["t_off"])
 
 
+def bandwidths(model, transistors, suffix=""):
+    """Bandwidths of the model and the transistors, each (f, zt), and the model's error, as named figures."""
+    bw, bw_transistors = (response.bandwidth(*model, channel.REFERENCE_HZ),
+                          response.bandwidth(*transistors, channel.REFERENCE_HZ))
+    return {f"bw{suffix}_ghz": bw / 1e9, f"bw{suffix}_transistor_ghz": bw_transistors / 1e9,
+            f"bw{suffix}_error_pct": 100 * abs(bw - bw_transistors) / bw_transistors}
+
+
 def in_rms(path):
     f, vectors = wrdata.read(path, ["inoise_spectrum"], scale="frequency")
     return noise.integrated_rms(f, vectors["inoise_spectrum"], noise.ROW_BAND)
@@ -111,10 +119,7 @@ def measure(folder):
     # missing ones then have no value and fail.
     compared, notes = {}, []
     try:
-        bw, bw_transistors = (response.bandwidth(f, model["zt"], reference),
-                              response.bandwidth(f_t, transistors["zt"], reference))
-        compared.update(bw_ghz=bw / 1e9, bw_transistor_ghz=bw_transistors / 1e9,
-                        bw_error_pct=100 * abs(bw - bw_transistors) / bw_transistors)
+        compared.update(bandwidths((f, model["zt"]), (f_t, transistors["zt"])))
     except MeasureError as error:
         notes.append(f"no bandwidth figures: {error}")
     try:
@@ -152,10 +157,7 @@ def measure(folder):
     low = {"zt_lowgain_dbohm": response.level_db(f_low, model_low["zt"], reference),
            "zt_lowgain_transistor_dbohm": response.level_db(f_low_t, transistors_low["zt"], reference)}
     try:
-        bw, bw_transistors = (response.bandwidth(f_low, model_low["zt"], reference),
-                              response.bandwidth(f_low_t, transistors_low["zt"], reference))
-        low.update(bw_lowgain_ghz=bw / 1e9, bw_lowgain_transistor_ghz=bw_transistors / 1e9,
-                   bw_lowgain_error_pct=100 * abs(bw - bw_transistors) / bw_transistors)
+        low.update(bandwidths((f_low, model_low["zt"]), (f_low_t, transistors_low["zt"]), "_lowgain"))
     except MeasureError as error:
         notes.append(f"no low-gain bandwidth figures: {error}")
     t_low, pulse_low = wrdata.read(folder / "model_pulse.txt", ["vout"], scale="time")

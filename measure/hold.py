@@ -21,7 +21,7 @@ def pin_windows(t, v, threshold):
 def largest_deviation(t, y, base, t0, t1):
     """y - base of the largest magnitude over [t0, t1], with its sign; the ends are interpolated."""
     t, y = paired(t, y, "waveform")
-    _check_window(t, t0, t1)
+    step._check_window(t, t0, t1)
     inside = (t > t0) & (t < t1)
     values = np.r_[np.interp(t0, t, y), y[inside], np.interp(t1, t, y)] - base
     return float(values[np.argmax(np.abs(values))])
@@ -30,7 +30,7 @@ def largest_deviation(t, y, base, t0, t1):
 def recovery_time(t, y, base, band, t_start, t_end):
     """Time from t_start after which y stays within base +- band up to t_end."""
     t, y = paired(t, y, "waveform")
-    _check_window(t, t_start, t_end)
+    step._check_window(t, t_start, t_end)
     inside = t < t_end
     times = np.r_[t[inside], t_end]
     values = np.r_[y[inside], np.interp(t_end, t, y)]
@@ -42,11 +42,3 @@ def baselines(t, y, starts, span, gap):
     if not span > 0 or gap < 0:
         raise MeasureError(f"a baseline of {span:.4g} s ending {gap:.4g} s early is not a window")
     return np.array([step.window_mean(t, y, start - gap - span, start - gap) for start in starts])
-
-
-def _check_window(t, t0, t1):
-    if not t0 < t1:
-        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s is empty")
-    slack = 1e-9 * (t[-1] - t[0])
-    if t0 < t[0] - slack or t1 > t[-1] + slack:
-        raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s is not inside the run {t[0]:.4g} to {t[-1]:.4g} s")
