@@ -663,9 +663,10 @@ and instantiate ``nrx IN OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS
 colbond_fit``.
 
 The model takes the three mode pins. LOWGAIN selects a second post
-amplifier, fitted to a block run of the channel with LOWGAIN high; HOLD and
-STANDBY stop the integrator; and in standby the outputs and the supply
-current are off, while the IREF pin still takes its current. The model has
+amplifier and an integrator rate of its own, fitted to a block run of the
+channel with LOWGAIN high; HOLD and STANDBY stop the integrator; and in
+standby the outputs and the supply current are off, while the IREF pin
+still takes its current. The model has
 no wake-up: it is back at once when STANDBY falls.
 
 The model does not carry the HBT self-heating tail that follows a pulse
@@ -686,13 +687,23 @@ reason, and no digital implementation flow is run.
 Not met and not built
 ---------------------
 
-- The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner
-  with 0.72 nH, where the bandwidth is 7.88 GHz.
-- Only the TIA pair is drawn. The post amplifier, buffer, offset loop and
-  bias are simulated from their schematics with estimated wire loads.
+- The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner,
+  where the bandwidth is 7.32 GHz with 0.72 nH and 7.83 GHz with 0.88 nH.
+  The low-gain pair beside stage 2 loads stage 1, and cost about 0.6 GHz
+  there.
+- In low gain the overshoot on a 200 uA pulse is 12.8% at ff_cold with
+  0.88 nH and 10.8% with 0.8 nH, against 10%. The TIA rings more at that
+  level, and the low-gain path cannot filter it without losing its
+  bandwidth at ss_hot. The row stays open after three recorded attempts.
+- With HOLD high, the output is back within 2% of a 50 uA level 0.3 to
+  6.0 ns after a 1 mA return, against 2 ns. The self-heating of the post
+  amplifier and buffer leaves a bump of 4 to 5 mV that decays over about
+  5 ns. The row stays open after three recorded attempts.
+- Only the TIA pair is drawn. The post amplifier, buffer, offset loop, bias
+  and mode buffers are simulated from their schematics with estimated wire
+  loads.
 - The resistor array of the drawn pair has no dummy stripes at its ends, and
   IN leaves the pair on Metal4 rather than on top metal.
 - The model's recovery from overload is faster than the transistors' (back
-  within 10 mV 269 ns after 1 mA is released, against 371 ns), and after a
-  1 mA pulse it settles to 2% of the peak in 13.9 ns against 0.28 ns on the
-  transistors (``make overload`` and ``make linearity`` at commit 98c25a1).
+  within 10 mV 269 ns after 1 mA is released, against 371 ns, ``make
+  overload`` at commit 98c25a1). The model has no wake-up from standby.

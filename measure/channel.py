@@ -93,8 +93,11 @@ def fit_low_gain(ac, tran, r_out):
     v_sat, n_sat, out_error = fit.fit_limit([post_amp.gain * fb_levels[a] for a in FITTED],
                                             [out_levels[a] for a in FITTED], strict=False)
     params = post_params(post_amp, load, v_sat, n_sat, "_lg")
+    # the offset loop runs at its own rate in low gain, set as in high gain by the low cut-off
+    fl = response.low_cutoff(f, v_out, REFERENCE_HZ)
+    params["k_int_lg"] = 2 * np.pi * fl / abs(np.interp(np.log10(REFERENCE_HZ), np.log10(f), v_out))
     figures = {
-        "post_gain_lg_db": 20 * np.log10(-post_amp.gain), "out_limit_lg_mv": v_sat * 1e3,
+        "post_gain_lg_db": 20 * np.log10(-post_amp.gain), "out_limit_lg_mv": v_sat * 1e3, "fl_lg_mhz": fl / 1e6,
         "fit_error_lg_db": post_amp.error_db, "fit_error_lg_deg": post_amp.error_deg,
         "out_limit_error_lg_pct": 100 * out_error,
     }

@@ -66,6 +66,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
     parameter real f_pz2_lg = 1e15;
     parameter real v_sat_lg = 0.44 from (0:inf);
     parameter real n_sat_lg = 5 from [1:inf);
+    parameter real k_int_lg = 7k from (0:inf); // correction current rate in low gain
 
     // mode pins, CMOS levels on VDD
     parameter real v_pin_width = 50m from (0:inf);  // input swing that takes a pin from low to high
@@ -160,7 +161,7 @@ module colbond_rx(IN, OUTP, OUTN, IREF, LOWGAIN, HOLD, STANDBY, VDD, VSS);
         // and holds its state in hold and in standby
         i_corr = i_range * tanh(V(acc));
         I(acc) <+ (1 - frozen) * (V(acc) / a_int - V(OUTP, OUTN)) + 1e3 * beyond(V(acc) / 3);
-        I(acc) <+ ddt(V(acc)) * i_range / k_int;
+        I(acc) <+ ddt(V(acc)) * i_range / (k_int + low_gain * (k_int_lg - k_int));
         I(IN, VSS) <+ i_corr / 2;
         v_tia = V(c2) + i_corr / 2 * r_f * a0 / (1 + a0);
 

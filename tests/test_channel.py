@@ -135,10 +135,11 @@ def post_amp_low(f):
     return -1.9 * (1 - jf / 90e9) / ((1 + jf / 60e9) * pair(jf, 24e9, 0.75) * pair(jf, 40e9, 0.8))
 
 
-def low_gain_runs():
+def low_gain_runs(fl=1e6):
     f, _, v_fb, _ = small_signal()
     t, _, fb, _ = pulses()
-    return (f, v_fb, post_amp_low(f) * v_fb), (t, fb, limit(1.9 * -fb, 0.34, 5.0))
+    loop = (1j * f / fl) / (1 + 1j * f / fl)
+    return (f, v_fb, post_amp_low(f) * v_fb * loop), (t, fb, limit(1.9 * -fb, 0.34, 5.0))
 
 
 def test_low_gain_post_amplifier_comes_back():
@@ -151,6 +152,14 @@ def test_low_gain_post_amplifier_comes_back():
     assert figures["fit_error_lg_db"] < 0.01 and figures["out_limit_error_lg_pct"] < 1
     assert levels[200e-6] == pytest.approx(limit(-1.9 * limit(-478.0 * 200e-6, 0.28, 6.0), 0.34, 5.0), rel=1e-2)
     assert not any(name in params for name in ("g0", "v_sat", "f_q1"))
+
+
+def test_low_gain_integrator_rate_follows_its_low_cut_off():
+    slow, figures, _ = channel.fit_low_gain(*low_gain_runs(fl=1e6), 14.0)
+    fast, _, _ = channel.fit_low_gain(*low_gain_runs(fl=3e6), 14.0)
+    # the core's gain steps below 1 GHz move the -3 dB point by a few percent
+    assert figures["fl_lg_mhz"] == pytest.approx(1.0, rel=0.1)
+    assert fast["k_int_lg"] / slow["k_int_lg"] == pytest.approx(3.0, rel=0.1)
 
 
 def test_low_gain_follows_the_load():
