@@ -14,6 +14,7 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 * PINS
 * LOWGAIN goes high at 4 us and low again at 5 us, with HOLD low, and the
 * offset is read 1 us after each change. A run with tstop=4u ends before.
+* Steps of up to 4 ns gave the figures of 1 ns steps to five digits.
 vlowgain lowgain_src 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
 rlowgain lowgain_src lowgain 50
 vhold hold_src 0 0
@@ -29,7 +30,7 @@ vstop stop 0 {tstop}   ; carries the stop time into the control block
 set wr_singlescale
 set wr_vecnames
 let stop_time = @vstop[dc]
-tran 1n $&stop_time 0 1n
+tran 4n $&stop_time 0 4n
 let vdiff = v(outp) - v(outn)
 let vint = v(xdut.xch.xloop.vint)
 let vgm = v(xdut.xch.xloop.fp) - v(xdut.xch.xloop.fn)

@@ -4,7 +4,9 @@
 * state that the same netlist settles to from a supply ramp. The including
 * deck names its supply source vdd and sets vint to the integrator node.
 * The ramp is put on vdd only here, because a transient function on it
-* would also hold the fallback at zero supply.
+* would also hold the fallback at zero supply. Only the settled state is
+* read, so steps of up to 4 ns do; 1 ns steps gave the same figures to five
+* digits in twice the time.
 .control
 op
 set op_plot = $curplot
@@ -15,7 +17,7 @@ let op_vdd = v(vdd)
 alter @vdd[dc] = 0
 alter @vdd[pwl] = [ 0 0 2e-6 $&op_vdd ]
 save outp outn $vint
-tran 1n 4u 0 1n
+tran 4n 4u 0 4n
 let ramp = v(outp) - v(outn)
 let ramp_int = v($vint)
 meas tran ramp_vdiff avg ramp from=3.8u to=4u

@@ -734,3 +734,40 @@ def test_post_missing_file(project, script):
 def test_post_without_signoff_dir(project):
     done, figures = post(project[0], None, "ac.py")
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+def hold_record(folder, settles=True):
+    """HOLD high 5-15 us and 16-18 us, a return at 16.5 us and one with HOLD low at 19 us."""
+    t = np.unique(np.round(np.r_[np.linspace(4e-6, 19.5e-6, 15501), np.linspace(16.49e-6, 16.52e-6, 30001),
+                                 np.linspace(18.99e-6, 19.02e-6, 30001)], 13))
+    vhold = 2.5 * (((t > 5e-6) & (t < 15e-6)) | ((t > 16e-6) & (t < 18e-6)))
+    vdiff = 0.001 * ((t > 5e-6) & (t < 15e-6))  # 1 mV while held
+    for start in (16.5e-6, 19e-6):
+        after = t - start - 0.5e-9
+        # 20 mV left at the end of the return, decaying with 1 ns, so it is within 3.56 mV after ln(20/3.56) ns
+        vdiff = vdiff + np.where(after >= 0, 0.02 * np.exp(-np.clip(after, 0, None) / 1e-9), 0.0)
+    if not settles:
+        vdiff = vdiff + 0.01 * ((t > 16.6e-6) & (t < 18e-6))
+    write_table(folder / "hold.txt", ["time", "vdiff", "vint", "vhold"], [t, vdiff, np.full(t.size, 1.3), vhold])
+    (folder / "run.log").write_text("t_return_hold = 1.650001e-05\nt_return_run = 1.900001e-05\n")
+
+
+def test_post_hold(project):
+    root, folder = project
+    hold_record(folder)
+    done, figures = post(root, folder, "hold.py")
+    assert done.returncode == 0, done.stderr
+    assert figures["shift_mv"] == pytest.approx(1.0, rel=1e-3)
+    # from the pulse's end as the log gives it, 10 ps after the decay starts
+    expected_ns = np.log(0.02 / (0.02 * 0.178)) - 0.01
+    assert figures["recovery_hold_ns"] == pytest.approx(expected_ns, abs=0.02)
+    assert figures["recovery_run_ns"] == pytest.approx(expected_ns, abs=0.02)
+
+
+def test_post_hold_without_a_recovery_still_gives_the_shift(project):
+    root, folder = project
+    hold_record(folder, settles=False)
+    done, figures = post(root, folder, "hold.py")
+    assert done.returncode == 0, done.stderr
+    assert "recovery_hold_ns" not in figures and figures["shift_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert "# no recovery_hold_ns" in done.stdout

@@ -48,23 +48,26 @@ def measure(folder):
     # RETURN INSIDE HOLD
     base = step.window_mean(t, vdiff, rise - GAP_S - BASELINE_S, rise - GAP_S)
     release = hold.largest_deviation(t, vdiff, base, fall, fall + RELEASE_S)
-    recovery_hold = hold.recovery_time(t, vdiff, base, BAND_V, t_hit + WIDTH_S, fall)
     tail = hold.largest_deviation(t, vdiff, base, t_hit + WIDTH_S + TAIL_S, fall)
-
-    # RETURN WITH HOLD LOW
-    base = step.window_mean(t, vdiff, t_run - GAP_S - BASELINE_S, t_run - GAP_S)
-    recovery_run = hold.recovery_time(t, vdiff, base, BAND_V, t_run + WIDTH_S, t[-1])
-
-    return {
+    figures = {
         "shift_mv": abs(shift) * 1e3,
         "release_mv": abs(release) * 1e3,
         "quiet_release_mv": abs(quiet_release) * 1e3,
-        "recovery_hold_ns": recovery_hold * 1e9,
-        "recovery_run_ns": recovery_run * 1e9,
         "tail_hold_mv": abs(tail) * 1e3,
         "vint_step_mv": (vint_start - vint_base) * 1e3,
         "vint_droop_mv": (vint_end - vint_start) * 1e3,
-    }, [f"largest output deviation over the 10 us window {shift * 1e3:.4g} mV, after the return window {release * 1e3:.4g} mV"]
+    }
+    notes = [f"largest output deviation over the 10 us window {shift * 1e3:.4g} mV, after the return window {release * 1e3:.4g} mV"]
+
+    # A recovery that never comes within the band leaves its row without a
+    # value, which fails it, and the other figures are still printed.
+    base_run = step.window_mean(t, vdiff, t_run - GAP_S - BASELINE_S, t_run - GAP_S)
+    for name, start, end, level in (("recovery_hold_ns", t_hit, fall, base), ("recovery_run_ns", t_run, t[-1], base_run)):
+        try:
+            figures[name] = hold.recovery_time(t, vdiff, level, BAND_V, start + WIDTH_S, end) * 1e9
+        except MeasureError as error:
+            notes.append(f"no {name}: {error}")
+    return figures, notes
 
 
 def measure_train(folder):
