@@ -195,14 +195,14 @@ for as long as it is held.
      - high gain
      - Steers the tail current of post amplifier stage 2 to a second pair
        with four times the degeneration, on the same loads. The
-       transimpedance falls by about 12 dB, so returns up to about 250 uA
-       stay linear. The TIA and its input ladder are unchanged, so the
-       bandwidth is kept.
+       transimpedance falls by about 12 dB, and a 200 uA return comes out
+       within 0.5 dB of the small-signal gain. The TIA and its input ladder
+       are unchanged, so the bandwidth is kept.
    * - HOLD
      - loop running
      - Steers the offset loop's transconductor into a follower of the
        integrator voltage, so the correction holds its value. A strong
-       return then leaves no undershoot behind it.
+       return then leaves no loop undershoot behind it.
    * - STANDBY
      - channel on
      - Turns off the bias, and with it every tail and sink, the VTIA
