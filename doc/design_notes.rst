@@ -885,8 +885,8 @@ Output offset after LOWGAIN rose
    grew to 870 ns at the hot corners. A second transconductor tail now runs
    in low gain, three times the current in all, and the integrator
    follower's tail grew from 40 to 100 uA to take it in hold: 3.84 mV at
-   ss_hot (``offset`` with 16 samples at ss_hot and ff_hot), and 65.16 mW
-   at tt in high gain.
+   ss_hot (``offset`` with 16 samples at ss_hot and ff_hot), and 65.29 mW
+   at tt in high gain (``signoff run --release`` of commit 4e07be8).
 
 Modes at the crossings
    The mode benches were run once at the four crossings of

@@ -238,7 +238,7 @@ def datasheet(path, run_name, *pairs):
         if not modes:
             raise SystemExit(f"{path} has modes markers, and no configuration has a row of the modes")
         text = replace_block(text, MODES_START, MODES_END,
-                             ["", f"From {runs} ({run_name}), as the table above.", "",
+                             ["", f"From {runs} ({run_name}), with the columns of the electrical characteristics.", "",
                               *list_table(modes, "Characteristics of the modes"), ""])
     Path(path).write_text(text)
 

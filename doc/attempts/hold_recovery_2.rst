@@ -1,5 +1,5 @@
 Recovery in hold, attempt 2: larger devices in stage 3 and the buffer
-====================================================================
+=====================================================================
 
 Circuit: as attempt 1, with the post amplifier's stage 3 pair (xq3p,
 xq3n) and the output followers (xqp, xqn) at Nx=9 in place of Nx=6, so

@@ -13,5 +13,6 @@ tt          5.88              3.85                      2 ns
 ==========  ================  ========================  =========
 
 None of the three attempts was kept. With the integrator switches later
-widened to 3 um against the offset loop's hump, the sign-off run of commit
-6cdc690 gives 0.30 to 5.96 ns over the five corners (5.96 ns at ff_cold).
+widened to 3 um against the offset loop's hump, and the loop sped up in low
+gain, ``signoff run --release`` of commit 4e07be8 gives 0.30 ns (ss_hot),
+0.57 ns (tt), 3.91 ns (ff_hot), 4.60 ns (ss_cold) and 5.63 ns (ff_cold).

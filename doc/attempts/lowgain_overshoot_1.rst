@@ -18,5 +18,5 @@ Wire        Result    Limit
 ==========  ========  ==========================
 
 The TIA output alone overshoots 9.2% at 10 uA and 16.1% at 200 uA at
-ff_cold with 0.88 nH. The sign-off run of commit 6cdc690 gives 12.80% at
-ff_cold with 0.88 nH.
+ff_cold with 0.88 nH. ``signoff run --release`` of commit 4e07be8 gives
+12.80% at ff_cold with 0.88 nH.

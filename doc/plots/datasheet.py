@@ -13,7 +13,7 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).absolute().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
-from measure import MeasureError, post, response, wrdata  # noqa: E402
+from measure import MeasureError, hold, post, response, wrdata  # noqa: E402
 from results_table import netlist_label  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -238,8 +238,7 @@ def plot_transitions(data, out, label, source):
 
     # HOLD window with a 1 mA return, and the release
     t, vdiff, vhold, t_return = data["hold"]
-    high = vhold > vhold.max() / 2
-    rise, fall = t[np.argmax(high)], t[len(high) - 1 - np.argmax(high[::-1])]
+    rise, fall = hold.pin_windows(t, vhold, vhold.max() / 2)[-1]
     shown = (t >= rise - 0.3e-6) & (t <= fall + 0.6e-6)
     left.plot((t[shown] - rise) * 1e6, vdiff[shown] * 1e3, color="black", linewidth=0.8)
     left.axvspan(0, (fall - rise) * 1e6, color="tab:blue", alpha=0.1, label="HOLD high")
