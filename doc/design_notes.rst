@@ -908,3 +908,23 @@ Modes at the crossings
    No mode missed there beyond the hold recovery, which is listed, so no
    crossing row was added.
 
+CI time
+   The first sign-off with the modes took 25 min for the channel's
+   configuration alone (145 CPU-minutes), against about 21 min for the
+   whole CI before. Four changes brought it back, with every row and
+   limit kept:
+
+   - the operating-point check of every deck and the offset deck take steps
+     of up to 4 ns, which gave the figures of 1 ns steps to five digits in
+     a half to a third of the time;
+   - the planted post amplifier fault is aimed at model_zt_tt, the typical
+     corner of model_zt, so it reruns one model run rather than five;
+   - the offset runs of the crossings stop at their offset read, because
+     the LOWGAIN changes after it have no crossing row;
+   - ``make check`` runs the three configurations side by side with the
+     tests, so that each one's tail of long runs is filled by the others.
+
+   ``signoff run --release`` of commit 4e07be8, the three configurations
+   side by side on 8 cores, took 764 s for the channel, 398 s for the
+   crossings and 95 s for the drawn pair.
+

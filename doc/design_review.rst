@@ -233,7 +233,7 @@ in ``signoff/``; "design bench" means a make target with no row.
        its schematic.
      - fault q1_half_on_dummy_input (lvs of ``signoff/tia_pair.toml``);
        fault post_amp_degeneration_width in the post amplifier (row
-       model_zt).
+       model_zt_tt, the typical corner of model_zt).
    * - L5
      - The plan's end state allowed fewer open rows than its own sections
        left open.
