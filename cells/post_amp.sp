@@ -141,9 +141,9 @@ xmhip cbrun cbhold VDD VDD sg13_hv_pmos w=3u l=0.5u
 xmt1 vg1 cbrun VBN VSS sg13_hv_nmos w=2u l=0.5u   ; carries no DC, so VBN is not loaded
 xmt1z vg1 cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* The follower sinks open some 30 ns after STANDBY rises, once VBN has
-* stopped the tails, so that no follower stops while the stage after it
-* still holds its collectors up.
+* The follower sinks open 70 to 85 ns after STANDBY rises, well after VBN
+* has stopped the tails (12 ns), so that no follower stops while the stage
+* after it still holds its collectors up.
 xmfu foot SBY VDD VDD sg13_hv_pmos w=4u l=0.5u
 xmfd foot SBY VSS VSS sg13_hv_nmos w=0.5u l=10u
 xcfd foot VSS cap_cmim w=8u l=8u   ; 0.1 pF beside the switch gates

@@ -795,7 +795,9 @@ Follower sinks opened before the tails
    The foot switches under the follower sinks opened with STANDBY, while VBN
    still held the stage 2 and 3 tails for some ns, so a stage 2 device held
    1.69 V (ss_cold) with its base left by its follower. The foot switch gates
-   now fall through a weak pull-down on 0.1 pF, about 30 ns after STANDBY.
+   now fall through a weak pull-down on 0.1 pF and open 70 to 85 ns after
+   STANDBY, where VBN is below 0.1 V after 12 ns (``standby`` at tt,
+   ss_cold and ff_hot).
    A first version had the pull-up on the wrong phase, which kept the sinks
    open in normal operation, and the ``standby`` bench showed a channel that
    did not settle.
