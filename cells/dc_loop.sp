@@ -19,9 +19,9 @@ xmsm gm_mirror SBYB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   ; standby: mirror off, 
 xcint vint VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF, step cut-off near 5 MHz at tt
 
 * LOW-GAIN RATE
-* Low gain takes 12 dB from the loop gain, so the transconductor gets twice
-* its tail three times there, which brings the loop back within 1 us of a
-* LOWGAIN change.
+* Low gain takes 12 dB from the loop gain, so the transconductor gets three
+* times its tail there, which brings the loop back within 1 us of a LOWGAIN
+* change.
 xmgl vgl LG VBN VSS sg13_hv_nmos w=1u l=0.5u
 xmglz vgl LGB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
