@@ -69,8 +69,7 @@ def vce_stress_driven(npns, voltages, entries, currents, threshold):
     impedance only while the current vector currents[DRIVER] exceeds threshold in magnitude,
     or always where DRIVER is 'rail'.
     """
-    peaks = vce_peaks(npns, voltages)
-    if not peaks:
+    if not npns:
         raise MeasureError("there is no npn13G2 to judge")
     if not threshold > 0:
         raise MeasureError("the driver current threshold must be positive")
@@ -87,12 +86,13 @@ def vce_stress_driven(npns, voltages, entries, currents, threshold):
             raise MeasureError(f"the standby entry '{entry}' names the driver {driver}, which has no current")
         for path in low_impedance_paths(npns, [" ".join(words)]):
             driven[path] = driven.get(path, False) | on
-    high = {}
+    peaks, high = {}, {}
     for npn in npns:
-        vce = node_voltage(voltages, npn.collector) - node_voltage(voltages, npn.emitter)
-        loose = ~np.broadcast_to(driven.get(npn.path, False), np.shape(vce))
+        vce = np.asarray(node_voltage(voltages, npn.collector) - node_voltage(voltages, npn.emitter))
+        peaks[npn.path] = float(np.max(vce))
+        loose = ~np.broadcast_to(driven.get(npn.path, False), vce.shape)
         if np.any(loose):
-            high[npn.path] = float(np.max(np.asarray(vce)[loose]))
+            high[npn.path] = float(np.max(vce[loose]))
     if not high:
         raise MeasureError("every npn13G2 is driven from low impedance throughout, so none is judged at the high-impedance limit")
     return _worst(peaks, max), _worst(high, max)
