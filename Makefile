@@ -108,9 +108,13 @@ overload: setup layout model-run $(RECORDS)/.spiceinit
 		$(RECORDS)/overload_check/spec/overload_check $(RECORDS)/overload doc/overload.png \
 		"make overload at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH, 1 mA for 50 us; transistors with the extracted TIA pair, 1 mA for 5 us"
 
-layout:
+BLOCKS := $(basename $(notdir $(wildcard layout/*.py)))
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/tia_pair.py build/layout/tia_pair.gds
+	$(KLAYOUT_PYTHON) $< $@
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/tia_pair.gds doc/tia_pair_layout.png
