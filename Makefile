@@ -10,7 +10,7 @@ MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
 RECORD_COMMIT := $(shell git describe --always --dirty)
 MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model_blocks.sp measure/channel.py measure/fit.py)
 
-.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot model-run linearity pulse-train overload clean
+.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot stress-nodes model-run linearity pulse-train overload clean
 
 setup: $(VENV)/.done
 
@@ -80,6 +80,11 @@ dc-range: setup layout model
 wire-plot: setup layout model
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
 	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, extracted TIA pair (make wire-plot)"
+
+# The pulse and standby decks save only the nodes that their stress figures
+# read; a test compares the committed list with the cells.
+stress-nodes: setup
+	python benches/stress_nodes.py benches/stress_nodes.sp
 
 # MODEL RECORDS
 # The model decks run outside signoff, so ngspice loads the compiled model

@@ -13,6 +13,9 @@ vdd vdd 0 {vdd}
 * is over. Low gain runs it at 200 uA.
 ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n {ipk} 1.5n {ipk} 1.52n 0 4n 0 4.02n {ipk/10} 4.5n {ipk/10} 4.52n 0)
 
+.save v(outp) v(outn)
+.include stress_nodes.sp
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,8 @@ rstandby standby_src standby 50
 ipd 0 pd dc 0 pwl(0 0 0.5u 0 0.50002u 50u 0.5005u 50u 0.50052u 0 12u 0 12.00002u 50u 12.0005u 50u 12.00052u 0)
 
 * Drivers of the bases in benches/npn_standby.txt
-.save all
+.save v(outp) v(outn) v(vdd) i(vdd)
+.include stress_nodes.sp
 .save @n.xdut.xch.xbias.xmpass.nsg13_hv_pmos[ids]
 .save @q.xdut.xch.xpost.xqe1p.qnpn13g2[ic] @q.xdut.xch.xpost.xqe1n.qnpn13g2[ic]
 .save @q.xdut.xch.xpost.xqe2p.qnpn13g2[ic] @q.xdut.xch.xpost.xqe2n.qnpn13g2[ic]
