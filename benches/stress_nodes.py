@@ -58,14 +58,18 @@ def stress_nodes(cells, sinks):
     subcircuits = read_subcircuits(cells)
     devices = flatten(subcircuits, BENCH_INSTANCE.split())
     nodes = set()
+    paths = {path: nets for path, _, nets in devices}
     for path, model, nets in devices:
         if model == "npn13g2":
             nodes.update((nets[0], nets[2]))
-        elif path in sinks:
-            nodes.update((nets[0], nets[2]))
-    missing = sorted(set(sinks) - {path for path, _, _ in devices})
-    if missing:
-        raise MeasureError(f"the sink list names {', '.join(missing)}, which the cells do not hold")
+    for entry in sinks:
+        words = entry.split()
+        if words[0] == "between" and len(words) == 3:
+            nodes.update(words[1:])
+        elif len(words) == 1 and words[0] in paths:
+            nodes.update((paths[words[0]][0], paths[words[0]][2]))
+        else:
+            raise MeasureError(f"the sink entry '{entry}' names no device of the cells")
     nodes = sorted(node if node not in GROUND else "0" for node in nodes)
     return [node for node in nodes if node != "0"]
 

@@ -98,18 +98,37 @@ def vce_stress_driven(npns, voltages, entries, currents, threshold):
     return _worst(peaks, max), _worst(high, max)
 
 
-def vds_min(devices, voltages, names=None):
-    """(Vds, path) of the HV NMOS with the lowest drain-source voltage over the run, among names if given."""
+def vds_min(devices, voltages, entries=None):
+    """(Vds, path) of the HV NMOS with the lowest drain-source voltage over the run, among entries if given.
+
+    An entry is a device path, or 'between DRAIN SOURCE' for every HV NMOS whose channel joins those
+    two nets in either order, read as V(DRAIN) - V(SOURCE); an extracted layout renames the fingers
+    of a device and may list a finger with its drain and source exchanged, but keeps the nets.
+    """
     nmos = {device.path: device for device in devices if device.kind == "nmos"}
-    if names is not None:
-        unknown = sorted(set(names) - set(nmos))
-        if unknown:
-            raise MeasureError(f"no HV NMOS {', '.join(unknown)} in the listing")
-        nmos = {path: nmos[path] for path in names}
-    if not nmos:
+    if entries is None:
+        chosen = {path: (device.drain, device.source) for path, device in nmos.items()}
+    else:
+        chosen = {}
+        for entry in entries:
+            words = entry.split()
+            if len(words) == 1:
+                if words[0] not in nmos:
+                    raise MeasureError(f"no HV NMOS {words[0]} in the listing")
+                chosen[words[0]] = (nmos[words[0]].drain, nmos[words[0]].source)
+            elif len(words) == 3 and words[0] == "between":
+                drain, source = words[1:]
+                found = {path: (drain, source) for path, device in nmos.items()
+                         if {device.drain, device.source} == {drain, source}}
+                if not found:
+                    raise MeasureError(f"no HV NMOS between {drain} and {source} in the listing")
+                chosen.update(found)
+            else:
+                raise MeasureError(f"the sink entry '{entry}' is neither a device path nor 'between DRAIN SOURCE'")
+    if not chosen:
         raise MeasureError("there is no HV NMOS to judge")
-    lows = {path: float(np.min(node_voltage(voltages, device.drain) - node_voltage(voltages, device.source)))
-            for path, device in nmos.items()}
+    lows = {path: float(np.min(node_voltage(voltages, drain) - node_voltage(voltages, source)))
+            for path, (drain, source) in chosen.items()}
     return _worst(lows, min)
 
 

@@ -389,6 +389,18 @@ def test_sink_vds(order):
     assert stress.vds_min(mos, lowered) == (pytest.approx(0.3), "xdut.xbias.mref")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_sink_vds_between_nets(order):
+    # an extracted finger with drain and source exchanged is read the same way
+    swapped = LISTING.replace("msink.nsg13_hv_nmos xdut.e2 vbn 0 0", "msink.nsg13_hv_nmos 0 vbn xdut.e2 0")
+    for text in (LISTING, swapped):
+        mos = netlist.parse_listing(text).mos[::order]
+        assert stress.vds_min(mos, NODES, ["between xdut.e2 0"]) == (pytest.approx(0.45), "xdut.xtia.msink")
+        assert stress.vds_min(mos, NODES, ["between xdut.ref 0", "between xdut.e2 0"]) == (
+            pytest.approx(0.45), "xdut.xtia.msink")
+        assert stress.vds_min(mos, NODES, ["between xdut.ref 0"]) == (pytest.approx(0.8), "xdut.xbias.mref")
+
+
 def test_stress_errors():
     devices = netlist.parse_listing(LISTING)
     with pytest.raises(MeasureError):
@@ -399,6 +411,10 @@ def test_stress_errors():
         stress.vce_stress(devices.npn, {name: value for name, value in NODES.items() if name != "xdut.e2"})
     with pytest.raises(MeasureError):
         stress.vds_min(devices.mos, NODES, ["xdut.xbias.mp"])
+    with pytest.raises(MeasureError):
+        stress.vds_min(devices.mos, NODES, ["between xdut.e2 vdd"])
+    with pytest.raises(MeasureError):
+        stress.vds_min(devices.mos, NODES, ["between xdut.e2"])
 
 
 # WRDATA FILES

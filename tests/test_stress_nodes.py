@@ -16,11 +16,15 @@ def test_nodes_of_a_two_level_channel():
     nodes = stress_nodes.stress_nodes(CASES / "top.sp", ["xdut.xm"])
     # npn collectors and emitters through both levels, the sink's drain; ground is left out
     assert nodes == ["outn", "outp", "vdd", "xdut.mid", "xdut.xa.e", "xdut.xb.e"]
+    assert stress_nodes.stress_nodes(CASES / "top.sp", ["between xdut.xa.e iref"]) == [
+        "iref", "outp", "vdd", "xdut.mid", "xdut.xa.e", "xdut.xb.e"]
 
 
 def test_sink_missing_or_ports_wrong(tmp_path):
     with pytest.raises(MeasureError):
         stress_nodes.stress_nodes(CASES / "top.sp", ["xdut.xn"])
+    with pytest.raises(MeasureError):
+        stress_nodes.stress_nodes(CASES / "top.sp", ["between xdut.xa.e"])
     broken = tmp_path / "top.sp"
     broken.write_text((CASES / "top.sp").read_text().replace("xb mid OUTP VDD VSS stage", "xb mid OUTP VDD stage"))
     (tmp_path / "stage.sp").write_text((CASES / "stage.sp").read_text())
