@@ -10,7 +10,7 @@ MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
 RECORD_COMMIT := $(shell git describe --always --dirty)
 MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model_blocks.sp measure/channel.py measure/fit.py)
 
-.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot stress-nodes model-run linearity pulse-train overload clean
+.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout pex layout-plot stress-nodes model-run linearity pulse-train overload clean
 
 setup: $(VENV)/.done
 
@@ -33,7 +33,7 @@ build/model/colbond_rx.osdi: model/colbond_rx.va
 
 # The configurations run side by side, so that each one's tail of long runs
 # is filled by the others; their reports follow in order.
-signoff: setup layout model
+signoff: setup layout pex model
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -42,12 +42,12 @@ signoff: setup layout model
 	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
-check: setup layout model
+check: setup layout pex model
 	$(MAKE) --no-print-directory -j 2 --output-sync=target test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-typical: setup layout model
+typical: setup layout pex model
 	for bench in ac noise pulse offset tia_loop dc_loop dc_loop_step vtia_loop post_amp_loop startup standby hold open_pins; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -68,16 +68,16 @@ datasheet: setup
 datasheet-run: signoff
 	$(MAKE) datasheet
 
-tia-block: setup layout model
+tia-block: setup layout pex model
 	signoff sim $(CONFIG) tia_block --corner $(CORNER)
 
-post-amp-block: setup layout model
+post-amp-block: setup layout pex model
 	signoff sim $(CONFIG) post_amp_block --corner $(CORNER)
 
-dc-range: setup layout model
+dc-range: setup layout pex model
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at idc=0,25u,50u,75u
 
-wire-plot: setup layout model
+wire-plot: setup layout pex model
 	signoff sim $(CONFIG) ac --corner tt --at lbw=1p,0.72n,0.8n,0.88n
 	python doc/plots/wire_sweep.py build/signoff/colbond.sim.ac/spec/ac doc/wire_sweep.png "Colbond, typical corner, extracted TIA pair (make wire-plot)"
 
@@ -97,7 +97,7 @@ $(RECORDS)/.spiceinit: build/model/colbond_rx.osdi
 model-run: setup model
 	signoff sim $(CONFIG) model --corner tt --at lbw=0.8n -j 2 --out $(RECORDS)/model
 
-linearity: setup layout model-run $(RECORDS)/.spiceinit
+linearity: setup layout pex model-run $(RECORDS)/.spiceinit
 	signoff sim $(CONFIG) linearity_check --corner tt --at ipk=1u,50u,1m -j 2 --out $(RECORDS)/check
 	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/linearity.py $(MODEL_RUN) \
 		$(RECORDS)/check/spec/linearity_check $(RECORDS)/linearity doc/linearity.png \
@@ -107,7 +107,7 @@ pulse-train: setup model-run $(RECORDS)/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/pulse_train.py $(MODEL_RUN) $(RECORDS)/pulse_train doc/pulse_train.png \
 		"make pulse-train at $(RECORD_COMMIT): model of $(MODEL_COMMIT) fitted at tt with 0.8 nH"
 
-overload: setup layout model-run $(RECORDS)/.spiceinit
+overload: setup layout pex model-run $(RECORDS)/.spiceinit
 	signoff sim $(CONFIG) overload_check --corner tt -j 2 --out $(RECORDS)/overload_check
 	SPICE_USERINIT_DIR=$(CURDIR)/$(RECORDS) python doc/plots/overload.py $(MODEL_RUN) \
 		$(RECORDS)/overload_check/spec/overload_check $(RECORDS)/overload doc/overload.png \
@@ -120,6 +120,14 @@ layout: $(BLOCKS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) $< $@
+
+# Netlists extracted from the layouts, with the parallel fingers of each MOS
+# merged and the schematic's device names, as the channel benches simulate them.
+pex: $(BLOCKS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds cells/%.sp benches/pex_netlist.py
+	signoff extract -D merged= signoff/$*.toml $*
+	python3 benches/pex_netlist.py build/extracted/$*.spice cells/$*.sp $* $@
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/tia_pair.gds doc/tia_pair_layout.png
