@@ -129,8 +129,8 @@ def ptap(x, y, length):
 # FLOORPLAN
 # Rows from the bottom: the correction pair with IN and DIN on the bottom
 # edge, the transconductor pair, the cascodes with the hold switches and the
-# follower, and the PMOS row. Channels between rows hold Metal4 tracks; the
-# reference divider and the capacitors are on the right.
+# follower, and the PMOS row. Channels between rows hold Metal4 tracks. The
+# reference divider, xcref and xcint are on the right.
 SPINE_X = -1.5                  # VSS spine with substrate ties
 CORR_AXIS = 11.34
 PAIR_AXIS = 28.66
@@ -138,16 +138,19 @@ Y3, Y4, Y5 = 33.0, 69.5, 94.6   # NMOS pair row, cascode row, PMOS row
 R4_TOP = Y4 + 10
 EDGE_Y = -0.75
 
+# Metal4 tracks, by channel
 T_VREFC, T_REF = 20.0, 21.0
 T_VSS, T_VINT, T_VBN, T_VGL, T_FN, T_FP = 24.6, 25.6, 26.6, 27.6, 28.6, 29.6
 T_GMD1, T_VCASC, T_VSS34 = 64.8, 65.8, 66.8
 (T_GMOUT, T_VINT45, T_VFOLLOW, T_RUNB, T_RUN, T_SBY, T_HLD, T_SBYB,
  T_FMIRROR) = (82.7 + i for i in range(9))
 
-VINT_X, DIV_X = 72.0, 73.0      # corridor risers
-BANK_X = 76.0
-CAP_X = 94.0
-STRAP_X, CAP_VSS_X = 89.5, 91.5
+BANK_X = 59.5
+VINT_X, DIV_X = 71.5, 72.5      # corridor risers
+STRAP_X, CAP_VSS_X = 74.0, 76.0
+CAP_X = 78.5
+CASC_X = 33.0                   # xccasc, below the pair row
+CASC_STRAP, CASC_VSS = (55.0, 8.0), (31.0, 8.0)
 
 # CORRECTION PAIR AND FIXED SINK
 # Mirrored about CORR_AXIS: xmf and xmfd outside, xmc1 and xmc2 inside. The
@@ -203,7 +206,7 @@ horizontal(rs_top + 0.6, xmct.strips[0], xmct.strips[2], 1.2)
 xmct.strap([1], xmct.top + 0.75)
 ct_vss = tap(xmct.strips[1], xmct.top + 0.75)
 
-# Dummy sink: gate and source to a substrate tie
+# Dummy sink tied off
 tie_x = xmfd.x + 1.68 + 2.2
 xmfd.strap([1], xmfd.top + 1.3)
 box("Metal2", xmfd.strips[1] - 0.35, xmfd.gate_y - 0.31, xmfd.gate_x + 0.35, xmfd.top + 1.61)
@@ -211,7 +214,7 @@ device("ptap1", {"w": "1u", "l": "2u"}, tie_x - 0.5, 0.5)
 via(tie_x, 1.5, "Metal1", "Metal2")
 box("Metal2", xmfd.gate_x - 0.35, 1.19, tie_x + 0.35, xmfd.gate_y)
 
-# Reference device; vrefc runs on Metal2 from the xmc2 gate
+# Reference device, on vrefc with the xmc2 gate
 xmr = Mos("nmosHV", 7, 1, tie_x + 2.8, 0, gate="above", end="left")
 xmr.strap([0], S_Y)
 xmr.strap([1], S_Y + 0.9)
@@ -316,7 +319,7 @@ xmf1.strap([1], B4)
 xmf2.strap([0], B4)
 riser(tap(xmft.strips[1], xmft.top + 0.75), tap(xmft.strips[1], NEAR4))
 
-# Switch phase NMOS, top-aligned, sources to a substrate tie
+# Switch phases, NMOS
 xmnn1 = Mos("nmosHV", 0.5, 0.5, 59.0, R4_TOP - 0.5, gate="above")
 xmnn2 = Mos("nmosHV", 0.5, 0.5, 61.5, R4_TOP - 0.5, gate="above")
 xmrn = Mos("nmosHV", 0.5, 0.5, 64.0, R4_TOP - 0.5, gate="above")
@@ -349,7 +352,6 @@ xmsm.strap([1], FAR5)
 m1a.strap([0], FAR5)
 m1b.strap([1], FAR5)
 horizontal(FAR5, xmsm.strips[1], m1b.gate_x + 0.35)
-horizontal(FAR5, m1a.gate_x - 0.35, xmsm.strips[1])
 for half in (m1a, m2a, m2b, m1b):
     riser(half.gate, tap(half.gate_x, FAR5))
 m2a.strap([0], NEAR5)
@@ -411,45 +413,41 @@ label("VDD", 20.0, TIE_Y + 0.5)
 box("NWell", 14.5, Y5 - 1.0, 70.5, TIE_Y + 1.5)
 
 # REFERENCE DIVIDER
-# Straight segments from div_top down to vcasc, then xrmid to vrefc.
-# xrtop1 and xrtop2 turn at the bottom, xrtop2 and xrtop3 at the top.
+# xrtop is drawn as three straight 55u segments, which LVS merges: from
+# div_top on the right, turning at the top and at the bottom, to vcasc.
 BANK_Y = 10.0
-top1_x, div_pad, _ = resistor(1, 55, BANK_X, BANK_Y)
-top2_x, bottom_pad, top_pad = resistor(1, 55, BANK_X + 2.5, BANK_Y)
+rb_x, ref_tail_pad, rb_vss_pad = resistor(1, 66, BANK_X, BANK_Y)
+mid_x, vrefc_pad, _ = resistor(1, 30, BANK_X + 2.5, BANK_Y + 25)
 top3_x, _, vcasc_pad = resistor(1, 55, BANK_X + 5.0, BANK_Y)
-mid_x, vrefc_pad, _ = resistor(1, 30, BANK_X + 7.5, BANK_Y + 25)
-rb_x, ref_tail_pad, rb_vss_pad = resistor(1, 66, BANK_X + 10.0, BANK_Y)
-box("Metal1", top1_x, top_pad - 0.15, top2_x, top_pad + 0.15)
-box("Metal1", top2_x, bottom_pad - 0.15, top3_x, bottom_pad + 0.15)
+top2_x, bottom_pad, top_pad = resistor(1, 55, BANK_X + 7.5, BANK_Y)
+top1_x, div_pad, _ = resistor(1, 55, BANK_X + 10.0, BANK_Y)
+box("Metal1", top2_x, top_pad - 0.15, top1_x, top_pad + 0.15)
+box("Metal1", top3_x, bottom_pad - 0.15, top2_x, bottom_pad + 0.15)
 for x, y in ((top1_x, div_pad), (top3_x, vcasc_pad), (mid_x, vcasc_pad), (mid_x, vrefc_pad),
              (rb_x, ref_tail_pad), (rb_x, rb_vss_pad)):
     via(x, y, "Metal1", "Metal3")
-vertical(DIV_X, div_pad, NEAR5)
-horizontal(div_pad, DIV_X - 0.15, top1_x, 0.3, "Metal3")
+vertical(DIV_X, div_pad - 0.15, NEAR5)
+horizontal(div_pad, top1_x, DIV_X + 0.15, 0.3, "Metal3")
 
 # CAPACITORS
-# Top plates are reached by TopMetal1 straps to stacks left of the plates,
-# bottom plates by Metal5 tabs to the VSS riser at CAP_VSS_X.
-mim_ref, mim_int = (CAP_X, 1.0, 26), (CAP_X, 30.0, 70.7)
-mim_casc = (BANK_X, 80.0, 15)
-for x, y, side in (mim_ref, mim_int, mim_casc):
+# Each top plate is reached by a TopMetal1 strap to a stack beyond its
+# Metal5 plate, each bottom plate by a Metal5 tab to a VSS riser.
+for x, y, side in ((CAP_X, 1.0, 26), (CAP_X, 30.0, 70.7), (CASC_X, 1.0, 15)):  # xcref, xcint, xccasc
     device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
 
 VREFC_STRAP, VINT_STRAP = 14.0, 60.8
 for y, plate_x in ((VREFC_STRAP, CAP_X), (VINT_STRAP, CAP_X)):
     box("TopMetal1", STRAP_X - 0.82, y - 0.82, plate_x + 1.0, y + 0.82)
     via(STRAP_X, y, "Metal3", "TopMetal1")
-CASC_STRAP = (mid_x, 78.0)
-box("TopMetal1", CASC_STRAP[0] - 0.82, CASC_STRAP[1] - 0.82, CASC_STRAP[0] + 0.82, 81.0)
+box("TopMetal1", CASC_X + 13.0, CASC_STRAP[1] - 0.82, CASC_STRAP[0] + 0.82, CASC_STRAP[1] + 0.82)
 via(*CASC_STRAP, "Metal3", "TopMetal1")
 
 for y in (5.0, 35.0):
     box("Metal5", CAP_VSS_X - 0.35, y - 0.4, CAP_X, y + 0.4)
     via(CAP_VSS_X, y, "Metal3", "Metal5")
-vertical(CAP_VSS_X, 5.0, T_VSS, 0.5)
-vertical(CAP_VSS_X, T_VSS, 35.0, 0.5)
-box("Metal5", rb_x - 0.35, rb_vss_pad - 0.3, rb_x + 0.35, 80.0)
-via(rb_x, rb_vss_pad, "Metal3", "Metal5")
+vertical(CAP_VSS_X, 5.0, 35.0, 0.5)
+box("Metal5", CASC_VSS[0] - 0.35, CASC_VSS[1] - 0.4, CASC_X, CASC_VSS[1] + 0.4)
+via(*CASC_VSS, "Metal3", "Metal5")
 
 # VSS SPINE
 for y in (0.5, Y3, Y3 + 20, Y4 + 4):
@@ -462,8 +460,8 @@ label("HLDB", 63.0, 77.2)
 # TRACKS
 track(T_VREFC, [(xmr.gate_x, xmr.gate_y), (mid_x, vrefc_pad), (STRAP_X, VREFC_STRAP)])
 track(T_REF, [(rr_x, rr_top), (rb_x, ref_tail_pad)])
-track(T_VSS, [(SPINE_X, T_VSS), (rf_x, rf_top), ct_vss, tap(tie_x, 1.5), vss_left, axis_tie3, vss_right,
-              (right_tie3[0], right_tie3[1]), (CAP_VSS_X, T_VSS)])
+track(T_VSS, [(SPINE_X, T_VSS), (rf_x, rf_top), ct_vss, tap(tie_x, 1.5), vss_left, axis_tie3,
+              vss_right, right_tie3, CASC_VSS, (CAP_VSS_X, T_VSS)])
 track(T_VINT, [(rg_x, rg_top), (VINT_X, T_VINT)])
 track(T_VBN, [xmf.gate, xmct.gate, vbn_gl, xmgt.gate, xmft.gate])
 track(T_VGL, [vgl, xmgtl.gate])
@@ -472,8 +470,7 @@ track(T_FP, [(1.5, fp_pad), q1a.gate, q1b.gate])
 
 track(T_GMD1, [tap(20.93, B3), tap(20.93, NEAR4), tap(q1b.strips[0], B3)])
 riser(tap(q2b.strips[0], B3), tap(q2b.strips[0], NEAR4))
-track(T_VCASC, [xmcas1.gate, xmcas2.gate, (top3_x, vcasc_pad), (mid_x, vcasc_pad)])
-vertical(mid_x, T_VCASC, CASC_STRAP[1])
+track(T_VCASC, [xmcas1.gate, xmcas2.gate, CASC_STRAP, (mid_x, vcasc_pad), (top3_x, vcasc_pad)])
 track(T_VSS34, [(SPINE_X, T_VSS34), axis_tie4, tap(67.0, LOGIC_VSS), (rb_x, rb_vss_pad)])
 
 vertical(VINT_X, T_VINT, T_VINT45)
@@ -494,7 +491,8 @@ track(T_FMIRROR, [xmfl1.gate, (xmfl1.strips[1], T_FMIRROR), xmfl2.gate, f_mirror
 # One region for each row, so that no two device regions sit closer than
 # the merge distance.
 for x1, y1, x2, y2 in ((2.4, -0.6, 27.5, 7.6), (6.0, Y3 - 0.55, 53.0, Y3 + 30.55),
-                       (14.5, Y4 - 0.55, 65.9, R4_TOP + 0.55), (14.5, Y5 - 0.65, 70.5, Y5 + 10.65)):
+                       (14.5, Y4 - 0.55, 56.0, R4_TOP + 0.55), (58.3, R4_TOP - 1.05, 65.9, R4_TOP + 0.55),
+                       (14.5, Y5 - 0.65, 70.5, Y5 + 10.65)):
     box("ThickGateOx", x1, y1, x2, y2)
 
 out = Path(sys.argv[1])
