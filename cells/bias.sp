@@ -12,6 +12,7 @@ xcvbn VBN VSS cap_cmim w=50u l=50u   ; 3.8 pF
 
 * PTAT CORE
 * 1:8 emitter area in separate instances, so the area draws average out.
+* The layout rings the two unit devices with the eight Nx=2 devices.
 * The HV NMOS cascodes hold xqb at Vce near Vbe, because its collector
 * would otherwise sit 1.8 V above VSS at 2.625 V with its base above 1 kohm.
 xmpa casc pptat VDD VDD sg13_hv_pmos w=20u l=1u ng=2
@@ -20,10 +21,14 @@ xmca casc casc qb VSS sg13_hv_nmos w=40u l=1u ng=4
 xmcb pptat casc qc VSS sg13_hv_nmos w=40u l=1u ng=4
 xqa1 qb qb VSS VSS npn13G2 Nx=1
 xqa2 qb qb VSS VSS npn13G2 Nx=1
-xqb1 qc qb qe VSS npn13G2 Nx=4
-xqb2 qc qb qe VSS npn13G2 Nx=4
-xqb3 qc qb qe VSS npn13G2 Nx=4
-xqb4 qc qb qe VSS npn13G2 Nx=4
+xqb1 qc qb qe VSS npn13G2 Nx=2
+xqb2 qc qb qe VSS npn13G2 Nx=2
+xqb3 qc qb qe VSS npn13G2 Nx=2
+xqb4 qc qb qe VSS npn13G2 Nx=2
+xqb5 qc qb qe VSS npn13G2 Nx=2
+xqb6 qc qb qe VSS npn13G2 Nx=2
+xqb7 qc qb qe VSS npn13G2 Nx=2
+xqb8 qc qb qe VSS npn13G2 Nx=2
 xrptat qe VSS VSS rppd w=1u l=7.55u   ; 2.0 kohm, 28 uA; sets Q1 to 0.32 mA per emitter at tt
 
 * PTAT START-UP
