@@ -10,7 +10,7 @@ MODEL_RUN := $(RECORDS)/model/spec/model/tt_lbw_0.8n
 RECORD_COMMIT := $(shell git describe --always --dirty)
 MODEL_COMMIT = $$(git log -1 --format=%h -- model benches/model.py benches/model_blocks.sp measure/channel.py measure/fit.py)
 
-.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot stress-nodes model-run linearity pulse-train overload clean
+.PHONY: setup test model signoff check typical results datasheet datasheet-run tia-block post-amp-block dc-range wire-plot layout layout-plot xschem-netlist stress-nodes model-run linearity pulse-train overload clean
 
 setup: $(VENV)/.done
 
@@ -123,6 +123,19 @@ build/layout/%.gds: layout/%.py
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/tia_pair.gds doc/tia_pair_layout.png
+
+# XSCHEM VIEW
+# The kit's xschemrc puts XSCHEM_USER_LIBRARY_PATH on the symbol search path,
+# which is how the testbench finds the channel's symbol. xschem exits 0 with a
+# symbol missing, so the netlist is checked for one.
+
+xschem-netlist:
+	@test -n "$(PDK_ROOT)" || { echo "set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
+	@mkdir -p build/xschem
+	@rm -f build/xschem/colbond_rx_tb.spice
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		--tcl 'set undo_type memory' -o build/xschem xschem/colbond_rx_tb.sch
+	@! grep -H 'IS MISSING' build/xschem/colbond_rx_tb.spice
 
 clean:
 	rm -rf build
