@@ -58,12 +58,10 @@ xrl2n s2n n2n VSS rppd w=3u l=1.11u
 * LOW-GAIN PAIR
 * Each emitter has a sink of its own and the degeneration lies between them,
 * because 1 mA through a common-tail resistor would leave that sink in triode
-* at ss_cold. The base resistors and the capacitor across the bases roll off
-* the TIA ringing, which grows at 200 uA. Two emitters load d1p and n2p less
-* in high gain than three.
+* at ss_cold. The base resistors roll off what is left of the TIA ringing at
+* 200 uA. Two emitters load d1p and n2p less in high gain than three.
 xrb2lp d1p b2lp VSS rppd w=1u l=3.27u   ; 900 ohm, under the 1 kohm of a low-impedance base
 xrb2ln d1n b2ln VSS rppd w=1u l=3.27u
-xcb2l b2lp b2ln cap_cmim w=1.15u l=1.15u   ; 2 fF, more costs bandwidth at ss_hot
 xq2lp n2n b2lp e2lp VSS npn13G2 Nx=2
 xq2ln n2p b2ln e2ln VSS npn13G2 Nx=2
 xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 410 ohm, 12 dB under the main pair
