@@ -123,8 +123,58 @@ xmf3 u3 VBN VSS VSS sg13_hv_nmos w=80u l=1u ng=16   ; 0.80 mA
 * divider only draws current in standby.
 xmcb cb cbhold VDD VDD sg13_hv_pmos w=10u l=0.5u ng=2   ; carries only the cascode base current
 xccb VDD cb cap_cmim w=8u l=8u   ; 96 fF, holds the bases to VDD at high frequency
-xrcb1 VDD cb VSS rppd w=0.5u l=475u   ; 250 kohm
-xrcb2 cb cbs VSS rppd w=0.5u l=775u   ; 400 kohm, 3.8 uA at 2.5 V
+* The divider is drawn as straight 25 um strips in series: 19 strips make
+* rcb1 (475 um, 250 kohm) and 31 make rcb2 (775 um, 400 kohm, 3.8 uA at 2.5 V).
+xrcb1_1 VDD cba1 VSS rppd w=0.5u l=25u
+xrcb1_2 cba1 cba2 VSS rppd w=0.5u l=25u
+xrcb1_3 cba2 cba3 VSS rppd w=0.5u l=25u
+xrcb1_4 cba3 cba4 VSS rppd w=0.5u l=25u
+xrcb1_5 cba4 cba5 VSS rppd w=0.5u l=25u
+xrcb1_6 cba5 cba6 VSS rppd w=0.5u l=25u
+xrcb1_7 cba6 cba7 VSS rppd w=0.5u l=25u
+xrcb1_8 cba7 cba8 VSS rppd w=0.5u l=25u
+xrcb1_9 cba8 cba9 VSS rppd w=0.5u l=25u
+xrcb1_10 cba9 cba10 VSS rppd w=0.5u l=25u
+xrcb1_11 cba10 cba11 VSS rppd w=0.5u l=25u
+xrcb1_12 cba11 cba12 VSS rppd w=0.5u l=25u
+xrcb1_13 cba12 cba13 VSS rppd w=0.5u l=25u
+xrcb1_14 cba13 cba14 VSS rppd w=0.5u l=25u
+xrcb1_15 cba14 cba15 VSS rppd w=0.5u l=25u
+xrcb1_16 cba15 cba16 VSS rppd w=0.5u l=25u
+xrcb1_17 cba16 cba17 VSS rppd w=0.5u l=25u
+xrcb1_18 cba17 cba18 VSS rppd w=0.5u l=25u
+xrcb1_19 cba18 cb VSS rppd w=0.5u l=25u
+xrcb2_1 cb cbb1 VSS rppd w=0.5u l=25u
+xrcb2_2 cbb1 cbb2 VSS rppd w=0.5u l=25u
+xrcb2_3 cbb2 cbb3 VSS rppd w=0.5u l=25u
+xrcb2_4 cbb3 cbb4 VSS rppd w=0.5u l=25u
+xrcb2_5 cbb4 cbb5 VSS rppd w=0.5u l=25u
+xrcb2_6 cbb5 cbb6 VSS rppd w=0.5u l=25u
+xrcb2_7 cbb6 cbb7 VSS rppd w=0.5u l=25u
+xrcb2_8 cbb7 cbb8 VSS rppd w=0.5u l=25u
+xrcb2_9 cbb8 cbb9 VSS rppd w=0.5u l=25u
+xrcb2_10 cbb9 cbb10 VSS rppd w=0.5u l=25u
+xrcb2_11 cbb10 cbb11 VSS rppd w=0.5u l=25u
+xrcb2_12 cbb11 cbb12 VSS rppd w=0.5u l=25u
+xrcb2_13 cbb12 cbb13 VSS rppd w=0.5u l=25u
+xrcb2_14 cbb13 cbb14 VSS rppd w=0.5u l=25u
+xrcb2_15 cbb14 cbb15 VSS rppd w=0.5u l=25u
+xrcb2_16 cbb15 cbb16 VSS rppd w=0.5u l=25u
+xrcb2_17 cbb16 cbb17 VSS rppd w=0.5u l=25u
+xrcb2_18 cbb17 cbb18 VSS rppd w=0.5u l=25u
+xrcb2_19 cbb18 cbb19 VSS rppd w=0.5u l=25u
+xrcb2_20 cbb19 cbb20 VSS rppd w=0.5u l=25u
+xrcb2_21 cbb20 cbb21 VSS rppd w=0.5u l=25u
+xrcb2_22 cbb21 cbb22 VSS rppd w=0.5u l=25u
+xrcb2_23 cbb22 cbb23 VSS rppd w=0.5u l=25u
+xrcb2_24 cbb23 cbb24 VSS rppd w=0.5u l=25u
+xrcb2_25 cbb24 cbb25 VSS rppd w=0.5u l=25u
+xrcb2_26 cbb25 cbb26 VSS rppd w=0.5u l=25u
+xrcb2_27 cbb26 cbb27 VSS rppd w=0.5u l=25u
+xrcb2_28 cbb27 cbb28 VSS rppd w=0.5u l=25u
+xrcb2_29 cbb28 cbb29 VSS rppd w=0.5u l=25u
+xrcb2_30 cbb29 cbb30 VSS rppd w=0.5u l=25u
+xrcb2_31 cbb30 cbs VSS rppd w=0.5u l=25u
 xmcbs cbs cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * WAKE-UP ORDER
@@ -147,12 +197,4 @@ xmt1z vg1 cbhold VSS VSS sg13_hv_nmos w=1u l=0.5u
 xmfu foot SBY VDD VDD sg13_hv_pmos w=4u l=0.5u
 xmfd foot SBY VSS VSS sg13_hv_nmos w=0.5u l=10u
 xcfd foot VSS cap_cmim w=8u l=8u   ; 0.1 pF beside the switch gates
-
-* WIRE LOADS
-xw1p n1p VSS cparasitic c=2f
-xw1n n1n VSS cparasitic c=2f
-xw2p n2p VSS cparasitic c=2f
-xw2n n2n VSS cparasitic c=2f
-xw3p OUTP VSS cparasitic c=2f
-xw3n OUTN VSS cparasitic c=2f
 .ends post_amp
