@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 * ipk (50 uA) then a tenth of it, each 500 ps wide at half height with 20 ps
 * edges. The small pulse waits until the tail window 2 ns after the large one
 * is over. Low gain runs it at 200 uA.
-ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n {ipk} 1.5n {ipk} 1.52n 0 4n 0 4.02n {ipk/10} 4.5n {ipk/10} 4.52n 0)
+ipd 0 pd dc 0 pwl(0 0 0.3n 0 0.32n {ipk} 0.8n {ipk} 0.82n 0 3.15n 0 3.17n {ipk/10} 3.65n {ipk/10} 3.67n 0)
 
 .save v(outp) v(outn)
 .include stress_nodes.sp
@@ -20,13 +20,13 @@ ipd 0 pd dc 0 pwl(0 0 1n 0 1.02n {ipk} 1.5n {ipk} 1.52n 0 4n 0 4.02n {ipk/10} 4.
 set wr_singlescale
 set wr_vecnames
 listing e
-tran 1p 5n
+tran 1p 3.7n
 let vdiff = v(outp) - v(outn)
 wrdata pulse.txt vdiff
 wrdata nodes.txt all
-echo "t_on50 = 1.01e-09"
-echo "t_off50 = 1.51e-09"
-echo "t_on5 = 4.01e-09"
-echo "t_off5 = 4.51e-09"
+echo "t_on50 = 3.1e-10"
+echo "t_off50 = 8.1e-10"
+echo "t_on5 = 3.16e-09"
+echo "t_off5 = 3.66e-09"
 .endc
 .end
