@@ -11,6 +11,10 @@ vdd vdd 0 {vdd}
 * 5 uA of DC photocurrent from 100 ns, which the offset loop must pull out of the output
 ipd 0 pd dc 0 pwl(0 0 100n 0 101n 5u)
 
+* KLU solves these transient-only runs about a sixth faster with the same
+* figures; it is kept off the decks with .noise, which it breaks.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

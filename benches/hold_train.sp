@@ -65,6 +65,10 @@ ipd 0 pd dc 0 pwl(0 0
 
 .save v(outp) v(outn) v(hold) v(xdut.xch.xloop.vint)
 
+* KLU solves these transient-only runs about a sixth faster with the same
+* figures; it is kept off the decks with .noise, which it breaks.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

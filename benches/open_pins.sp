@@ -12,6 +12,10 @@ xpd pd in 0 photodiode
 vdd vdd 0 pwl(0 0 2u {vdd})
 ipd 0 pd dc 0 pwl(0 0 4u 0 4.00002u 50u 4.0005u 50u 4.00052u 0)
 
+* KLU solves these transient-only runs about a sixth faster with the same
+* figures; it is kept off the decks with .noise, which it breaks.
+.options klu
+
 .control
 tran 1n 4.001u 0 1n
 let vdiff = v(outp) - v(outn)

@@ -16,6 +16,10 @@ ipd 0 pd dc 0 pwl(0 0 0.3n 0 0.32n {ipk} 0.8n {ipk} 0.82n 0 3.15n 0 3.17n {ipk/1
 .save v(outp) v(outn)
 .include stress_nodes.sp
 
+* KLU solves these transient-only runs about a sixth faster with the same
+* figures; it is kept off the decks with .noise, which it breaks.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
