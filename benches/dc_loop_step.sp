@@ -11,8 +11,9 @@ vdd vdd 0 {vdd}
 * 5 uA of DC photocurrent from 100 ns, which the offset loop must pull out of the output
 ipd 0 pd dc 0 pwl(0 0 100n 0 101n 5u)
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

@@ -26,8 +26,9 @@ ipd 0 pd dc 0 pwl(0 0 16.5u 0 16.50002u 1m 16.5005u 1m 16.50052u 0 19u 0 19.0000
 
 .save v(outp) v(outn) v(hold) v(xdut.xch.xloop.vint)
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

@@ -26,8 +26,9 @@ vstop stop 0 {tstop}   ; carries the stop time into the control block
 .save v(outp) v(outn) v(xdut.xch.xloop.vint) v(xdut.xch.xloop.fp) v(xdut.xch.xloop.fn)
 .save @n.xdut.xch.xloop.xmc1.nsg13_hv_nmos[ids] @n.xdut.xch.xloop.xmc2.nsg13_hv_nmos[ids]
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

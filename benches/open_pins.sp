@@ -12,8 +12,9 @@ xpd pd in 0 photodiode
 vdd vdd 0 pwl(0 0 2u {vdd})
 ipd 0 pd dc 0 pwl(0 0 4u 0 4.00002u 50u 4.0005u 50u 4.00052u 0)
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

@@ -16,8 +16,9 @@ ipd 0 pd dc 0 pwl(0 0 0.3n 0 0.32n {ipk} 0.8n {ipk} 0.82n 0 3.15n 0 3.17n {ipk/1
 .save v(outp) v(outn)
 .include stress_nodes.sp
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

@@ -27,8 +27,9 @@ ipd 0 pd dc 0 pwl(0 0 0.5u 0 0.50002u 50u 0.5005u 50u 0.50052u 0 12u 0 12.00002u
 .save @q.xdut.xch.xpost.xqe1p.qnpn13g2[ic] @q.xdut.xch.xpost.xqe1n.qnpn13g2[ic]
 .save @q.xdut.xch.xpost.xqe2p.qnpn13g2[ic] @q.xdut.xch.xpost.xqe2n.qnpn13g2[ic]
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control

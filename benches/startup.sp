@@ -11,8 +11,9 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * A 50 uA pulse after start-up tells a running channel from a dead one
 ipd 0 pd dc 0 pwl(0 0 14000n 0 14000.02n 50u 14000.5n 50u 14000.52n 0)
 
-* KLU solves these transient-only runs about a sixth faster with the same
-* figures; it is kept off the decks with .noise, which it breaks.
+* KLU runs this transient-only deck about a sixth faster with the same
+* figures. It breaks .noise, so the decks with small-signal runs keep the
+* default solver.
 .options klu
 
 .control
