@@ -13,7 +13,7 @@ xch IN IN din din OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS colbond_channel
 .subckt colbond_channel IN RFM DIN RFD OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS
 
 * SIGNAL PATH
-xtia IN RFM DIN RFD tout tref vtia vcas VSS lg tia_pair
+xtia IN RFM DIN RFD tout tref vtia vcas VSS tia_pair
 xpost tref tout postp postn vbn VDD VSS lg lgb sby sbyb post_amp   ; dummy on the plus side: photocurrent makes OUTP - OUTN positive
 xbuf postp postn OUTP OUTN vbn VDD VSS out_buffer
 

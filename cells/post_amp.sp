@@ -42,14 +42,14 @@ xmf1l u1 vg2l VSS VSS sg13_hv_nmos w=20u l=1u ng=4   ; in low gain, so the pair 
 
 * STAGE 2
 * LG moves the tail current from the main pair to a low-gain pair on the same
-* cascodes and loads, so the load drop and every later operating point stay
-* put. Only the sink gates are switched.
-xq2p c2n d1p e2p VSS npn13G2 Nx=7   ; low current density keeps Vbe and re down
-xq2n c2p d1n e2n VSS npn13G2 Nx=7
+* loads, so the load drop and every later operating point stay put. Only the
+* sink gates are switched.
+xq2p n2n d1p e2p VSS npn13G2 Nx=7   ; low current density keeps Vbe and re down
+xq2n n2p d1n e2n VSS npn13G2 Nx=7
 xre2p e2p t2 VSS rppd w=12u l=1.12u
 xre2n e2n t2 VSS rppd w=12u l=1.12u
 xm2 t2 vg2 VSS VSS sg13_hv_nmos w=200u l=1u ng=40   ; 2.00 mA, lowest sink: 0.31 V at ss_cold
-xce2 e2p e2n cap_cmim w=7.3u l=7.3u   ; 80 fF; its emitter zero sets the ff_cold peaking
+xce2 e2p e2n cap_cmim w=8.51u l=8.51u   ; 110 fF; its emitter zero sets the ff_cold peaking
 xrs2p VDD s2p VSS rsil w=2u l=28.08u
 xrl2p s2p n2p VSS rppd w=3u l=1.11u
 xrs2n VDD s2n VSS rsil w=2u l=28.08u
@@ -64,8 +64,8 @@ xrl2n s2n n2n VSS rppd w=3u l=1.11u
 xrb2lp d1p b2lp VSS rppd w=1u l=3.27u   ; 900 ohm, under the 1 kohm of a low-impedance base
 xrb2ln d1n b2ln VSS rppd w=1u l=3.27u
 xcb2l b2lp b2ln cap_cmim w=1.15u l=1.15u   ; 2 fF, more costs bandwidth at ss_hot
-xq2lp c2n b2lp e2lp VSS npn13G2 Nx=2
-xq2ln c2p b2ln e2ln VSS npn13G2 Nx=2
+xq2lp n2n b2lp e2lp VSS npn13G2 Nx=2
+xq2ln n2p b2ln e2ln VSS npn13G2 Nx=2
 xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 410 ohm, 12 dB under the main pair
 xm2lp e2lp vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10   ; 1.00 mA each, short for less drain capacitance
 xm2ln e2ln vg2l VSS VSS sg13_hv_nmos w=50u l=0.5u ng=10
@@ -93,8 +93,8 @@ xmf2 u2 VBN VSS VSS sg13_hv_nmos w=25u l=1u ng=5   ; 0.25 mA
 
 * STAGE 3
 * I_tail R_L is 0.68 V.
-xq3p c3n d2p e3p VSS npn13G2 Nx=6
-xq3n c3p d2n e3n VSS npn13G2 Nx=6
+xq3p OUTN d2p e3p VSS npn13G2 Nx=6
+xq3n OUTP d2n e3n VSS npn13G2 Nx=6
 xre3p e3p t3 VSS rppd w=15u l=1.3u
 xre3n e3n t3 VSS rppd w=15u l=1.3u
 xm3 t3 VBN VSS VSS sg13_hv_nmos w=345u l=1u ng=69   ; 3.45 mA
@@ -102,21 +102,6 @@ xrs3p VDD s3p VSS rsil w=2u l=11.16u
 xrl3p s3p OUTP VSS rppd w=4u l=2.15u
 xrs3n VDD s3n VSS rsil w=2u l=11.16u
 xrl3n s3n OUTN VSS rppd w=4u l=2.15u
-
-* CASCODES OF STAGES 2 AND 3
-* These stages switch fully on a strong return. Without cascodes each pair
-* device sat near Vce = 1.6 V against a load drop of 0.2 to 0.3 V, so its
-* dissipation followed its current and the two sides heated apart, which
-* left a thermal tail of 4 mV for nanoseconds after a 1 mA return. The
-* cascodes hold the pairs near Vce = 0.45 V and take the swing themselves,
-* where a change of their Vbe moves no collector current.
-xq2cp n2n cb2 c2n VSS npn13G2 Nx=7
-xq2cn n2p cb2 c2p VSS npn13G2 Nx=7
-xq3cp OUTN cb2 c3n VSS npn13G2 Nx=6
-xq3cn OUTP cb2 c3p VSS npn13G2 Nx=6
-xrc2a VDD cb2 VSS rppd w=1u l=23u   ; 6 kohm
-xrc2b cb2 VSS VSS rppd w=1u l=73u   ; 19 kohm, 0.76 VDD at 100 uA, which stays on in standby
-xcc2 cb2 VSS cap_cmim w=26u l=26u   ; 1 pF
 
 * ACTIVE FEEDBACK 3
 * A follower here would put the feedback tail under 0.2 V at ss_cold, so the

@@ -1,4 +1,4 @@
-.subckt tia_pair IN RFM DIN RFD TOUT TREF VTIA VCAS VSS LG
+.subckt tia_pair IN RFM DIN RFD TOUT TREF VTIA VCAS VSS
 * RFM and RFD are the feedback-resistor returns. The channel top ties them to
 * IN and DIN; the loop-gain bench opens them there to insert its probe.
 
@@ -12,15 +12,6 @@ xq2b VTIA TOUT m_e2 VSS npn13G2 Nx=1   ; small, its base capacitance loads TOUT
 xr2 m_e2 VSS VSS rppd w=1u l=3u   ; 850 ohm sink; an HV NMOS sink's drain cut the loop margin to 40 degrees
 xrf m_e2 RFM VSS rppd w=2u l=4u   ; R_F 560 ohm, R_IN = R_F/(1+A) near 65 ohm
 
-* LOW-GAIN FOLLOWER SINK
-* A 200 uA return swings TOUT by 110 mV, which raises Q1's current by 40% and
-* pulls R_IN down during the pulse, and takes a quarter of Q2's current. In
-* low gain a second sink triples Q2's current, so the follower keeps the
-* core's load pole and damps the ladder through the pulse. The switch sits at
-* the VSS end, where its drain hides behind the resistor.
-xr2l m_e2 m_k VSS rppd w=3u l=3u   ; 283 ohm
-xmk m_k LG VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4   ; off in high gain
-
 * DUMMY CORE
 xd1a d_c1 DIN VSS VSS npn13G2 Nx=3
 xd1b d_c1 DIN VSS VSS npn13G2 Nx=3
@@ -30,8 +21,6 @@ xd2a VTIA TREF d_e2 VSS npn13G2 Nx=1
 xd2b VTIA TREF d_e2 VSS npn13G2 Nx=1
 xdr2 d_e2 VSS VSS rppd w=1u l=3u
 xdrf d_e2 RFD VSS rppd w=2u l=4u
-xdr2l d_e2 d_k VSS rppd w=3u l=3u
-xdmk d_k LG VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xcpad DIN VSS cap_cmim w=5.77u l=5.77u   ; 50 fF, stands for the far bond pad on IN
 
 .ends tia_pair

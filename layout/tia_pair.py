@@ -9,14 +9,11 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
-    "GatPoly": (5, 0),
     "Metal1": (8, 0),
-    "Metal2": (10, 0),
     "Metal3": (30, 0),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
-    "ThickGateOx": (44, 0),
 }
 LABEL = (8, 25)
 
@@ -85,18 +82,14 @@ def resistor_end(x, y, to_y, width=0.3):
 
 
 # FLOORPLAN
-# Rows from the bottom: Q1 halves, cascodes, followers, resistors and the
-# low-gain switches. The Q1 halves alternate main and dummy, so IN and DIN are
-# equally long; the followers are common-centroid with the main pair inside,
-# to keep TOUT short. The low-gain sink's pair sits left of xr2 with its dummy
-# outside, so that its main resistor is next to xr2.
+# Rows from the bottom: Q1 halves, cascodes, followers, resistors. The Q1
+# halves alternate main and dummy, so IN and DIN are equally long; the
+# followers are common-centroid with the main pair inside, to keep TOUT short.
 Q1_ROW, CASCODE_ROW, FOLLOWER_ROW, RESISTOR_ROW = 0.0, 8.2, 16.4, 22.5
 Q1_X = {"xq1a": 0.0, "xd1a": 11.4, "xq1b": 22.8, "xd1b": 34.2}
 CASCODE_X = {"xq1c": 11.4, "xd1c": 22.8}
 FOLLOWER_X = {"xd2a": 7.4, "xq2a": 15.1, "xq2b": 22.8, "xd2b": 30.5}
 RESISTORS = {  # left edge, w, l
-    "xdr2l": (1.0, 3.0, 3.0),
-    "xr2l": (5.5, 3.0, 3.0),
     "xr2": (10.0, 1.0, 3.0),
     "xdr2": (12.5, 1.0, 3.0),
     "xrc": (16.0, 2.0, 0.85),
@@ -104,7 +97,7 @@ RESISTORS = {  # left edge, w, l
     "xrf": (24.0, 2.0, 4.0),
     "xdrf": (27.5, 2.0, 4.0),
 }
-RESISTOR_VIA = {"xdr2l": 3.9, "xr2": 10.5, "xdr2": 13.0, "xrc": 17.0, "xdrc": 20.5, "xrf": 25.0, "xdrf": 28.2}
+RESISTOR_VIA = {"xr2": 10.5, "xdr2": 13.0, "xrc": 17.0, "xdrc": 20.5, "xrf": 25.0, "xdrf": 28.2}
 VSS_LEFT, VSS_RIGHT = -6.5, 53.0
 
 # Tracks, by channel
@@ -156,9 +149,7 @@ for name, x in FOLLOWER_X.items():
 
 # RESISTORS
 # Every bottom end comes down on Metal3 to its track; Rc's reaches past the
-# followers to TOUT or TREF between the follower stubs. The low-gain sink's
-# main resistor instead joins xr2's pad on Metal1, because m_e2 is in the TIA
-# loop and a stub of its own would cross the d_e2 and VTIA tracks.
+# followers to TOUT or TREF between the follower stubs.
 bottom = RESISTOR_ROW - 0.4
 tops = {name: RESISTOR_ROW + length + 0.4 for name, (_, _, length) in RESISTORS.items()}
 resistor_end(RESISTOR_VIA["xrc"], bottom, TOUT_Y)
@@ -167,8 +158,6 @@ for name in ("xr2", "xrf"):
     resistor_end(RESISTOR_VIA[name], bottom, ME2_Y, 0.5)
 for name in ("xdr2", "xdrf"):
     resistor_end(RESISTOR_VIA[name], bottom, DE2_Y, 0.5)
-resistor_end(RESISTOR_VIA["xdr2l"], bottom, DE2_Y)
-box("Metal1", RESISTORS["xr2l"][0] + 2.9, bottom - 0.15, RESISTOR_VIA["xr2"], bottom + 0.15)
 for name in ("xrc", "xdrc"):
     resistor_end(RESISTOR_VIA[name], tops[name], VTIA_TOP_Y, 0.5)
 for name in ("xr2", "xdr2"):
@@ -183,40 +172,7 @@ track(TREF_Y, [FOLLOWER_X["xd2a"], FOLLOWER_X["xd2b"], CASCODE_X["xd1c"] + 1.85,
 track(ME2_Y, [FOLLOWER_X["xq2a"] - 0.5, FOLLOWER_X["xq2b"] - 0.5,
               RESISTOR_VIA["xr2"], RESISTOR_VIA["xrf"]], 0.5)
 track(DE2_Y, [FOLLOWER_X["xd2a"] - 0.5, FOLLOWER_X["xd2b"] - 0.5,
-              RESISTOR_VIA["xdr2l"], RESISTOR_VIA["xdr2"], RESISTOR_VIA["xdrf"]], 0.5)
-
-# LOW-GAIN SWITCHES
-# Each switch stands on the VSS end of its resistor, with its drain strips
-# dropped straight onto the resistor's pad, so that m_k and d_k are no more
-# than those strips. The pair is mirrored about the LG contact between them;
-# the source strap on top carries a substrate tie and a VSS drop at each end.
-SWITCH_X = {"xdmk": 0.2, "xmk": 5.48}
-SWITCH_Y = 26.8
-SWITCH_AXIS = 4.75
-switch_bar = (SWITCH_Y + 5.18, SWITCH_Y + 5.58)
-switch_source = (SWITCH_Y + 5.9, SWITCH_Y + 6.9)
-pad_middle = tops["xr2l"] - 0.12
-for x in SWITCH_X.values():
-    device("nmosHV", {"w": "20u", "l": "0.5u", "ng": 4}, x, SWITCH_Y)
-    for k in range(5):
-        strip = x + 0.07 + 0.88 * k
-        if k % 2:
-            box("Metal1", strip, pad_middle, strip + 0.16, SWITCH_Y)
-        else:
-            box("Metal1", strip, SWITCH_Y + 5.0, strip + 0.16, switch_source[0])
-box("GatPoly", SWITCH_X["xdmk"] + 0.34, switch_bar[0], SWITCH_X["xmk"] + 3.48, switch_bar[1])
-via(SWITCH_AXIS, sum(switch_bar) / 2, "GatPoly", "Metal2")
-box("Metal2", SWITCH_AXIS - 0.2, sum(switch_bar) / 2, SWITCH_AXIS + 0.2, switch_source[1] + 0.3)
-label("LG", SWITCH_AXIS, sum(switch_bar) / 2)
-box("ThickGateOx", SWITCH_X["xdmk"] - 0.27, SWITCH_Y - 0.52, SWITCH_X["xmk"] + 4.09, switch_bar[1] + 0.32)
-
-drops = [2 * SWITCH_AXIS - RESISTOR_VIA["xr2"], RESISTOR_VIA["xr2"]]
-box("Metal1", drops[0] - 0.5, switch_source[0], drops[1] + 0.5, switch_source[1])
-for x in drops:
-    device("ptap1", {"w": "1u", "l": "2u"}, x - 0.5, switch_source[1] - 2.0)
-    via(x, sum(switch_source) / 2, "Metal1", "Metal3")
-    vertical(x, VSS_TOP_Y, sum(switch_source) / 2, 0.5)
-via(drops[0], VSS_TOP_Y, "Metal3", "Metal4")  # the other drop lands on xr2's
+              RESISTOR_VIA["xdr2"], RESISTOR_VIA["xdrf"]], 0.5)
 
 # VTIA
 vtia_link = FOLLOWER_X["xq2b"] + 0.45
