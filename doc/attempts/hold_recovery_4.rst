@@ -40,10 +40,25 @@ ff_cold     1.25              2 ns
 others      0.73 to 1.16      2 ns
 ==========  ================  =========
 
-Every row of that run was met. The divider stays on in standby, because it
-keeps the cascodes' Vce within their limit there, and raises the standby
-power from 0.25 to 0.45 to 0.59 mW against the 1 mW row. The high-gain
-bandwidth at ss_hot rose from 7.30 to 7.53 GHz. The VCAS and VTIA drag of
-an overloaded core is still there; at tt the tail after 2 ns is 1.45 mV
-against 3.45 mV before. The figures with the blocks extracted are in the
-sign-off run.
+Every row of that schematic run was met. The divider stayed on in
+standby, because it keeps the cascodes' Vce within their limit there, and
+raised the standby power from 0.25 to between 0.45 and 0.59 mW against the
+1 mW row. The high-gain bandwidth at ss_hot rose from 7.30 to 7.53 GHz.
+
+The full channel run that followed (``signoff run signoff/colbond.toml`` on
+commit f111703, every block but the post amplifier extracted, with the
+low-gain change of the other attempt 4 in as well) met hold_recovery
+(1.42 ns at ff_cold) but missed two model rows that had been met:
+
+- model_settle_1ma: 0.42 at ff_cold with 0.88 nH (at least 0.5). After a
+  1 mA pulse the transistors now settle in 0.88 ns there against the
+  model's 0.37 ns. A likely cause is that the pairs saturate under the
+  overload, because their bases rise while the cascodes hold their
+  collectors; no run checked it.
+- model_fit_db: 0.217 dB at ss_hot (at most 0.2), because the cascodes
+  change the post amplifier's response beyond what the fitted poles take.
+
+Not kept: the cascodes went out again in commit e9b98eb, so the row stays
+open with attempts 1 to 4 recorded. A cascode line high enough to keep the
+pairs out of saturation at ff_cold, and a model with a fitted storage time,
+would be the next attempt.

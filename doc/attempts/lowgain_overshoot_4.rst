@@ -29,11 +29,26 @@ low-gain pair's bases                                  8.97%        6.39 GHz
 amplifier cascodes of hold recovery attempt 4          8.71%        6.54 GHz
 =====================================================  ===========  ================
 
-The last row is the circuit kept (commit fb355e5). With it, the schematic
-run of every channel bench at the five corners
+The last row went into the channel (commit fb355e5). The schematic run of
+every channel bench at the five corners
 (``signoff sim signoff/colbond.toml hold standby post_amp_loop startup
-noise pulse ac dc_loop_step --schematic --samples 0``) met every row: the
-low-gain overshoot is at most 8.71% and the low-gain bandwidth at least
-6.27 GHz (ss_cold, 0.72 nH). The low-gain branch adds about 6 mA to VTIA
-in low gain, which has no power row. The figures with the blocks extracted
-are in the sign-off run.
+noise pulse ac dc_loop_step --schematic --samples 0``) met every row it
+holds: the low-gain overshoot was at most 8.71% and the low-gain bandwidth
+at least 6.27 GHz (ss_cold, 0.72 nH).
+
+The full channel run that followed (``signoff run signoff/colbond.toml`` on
+commit f111703, every block but the post amplifier extracted) met
+lowgain_overshoot (9.14% at ff_cold with 0.88 nH) but missed two rows that
+had been met:
+
+- lowgain_offset_on: 17.48 mV 1 us after LOWGAIN rose (ss_hot, sample 15 of
+  16, against 5 mV). The branch adds about 2 mA to each follower when
+  LOWGAIN rises, which moves tout and tref apart by the mismatch of the two
+  followers and their sinks near the follower's high-injection knee.
+- model_bw_lowgain: up to 40.5% (ss_cold, 0.88 nH). The model keeps one TIA
+  core for both gains, and the core is no longer the same in low gain.
+
+Not kept: the branch went out again in commit e9b98eb, so the row stays
+open with attempts 1 to 4 recorded. A fix along these lines would need the
+follower current to change only slowly, or a low-gain core fit in the
+model, and the offset of the switched followers held under the row.
