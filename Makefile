@@ -130,7 +130,7 @@ build/pex/%.spice: build/layout/%.gds cells/%.sp benches/pex_netlist.py
 	python3 benches/pex_netlist.py build/extracted/$*.spice cells/$*.sp $* $@
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/tia_pair.gds doc/tia_pair_layout.png
+	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # XSCHEM VIEW
 # The kit's xschemrc puts XSCHEM_USER_LIBRARY_PATH on the symbol search path,
