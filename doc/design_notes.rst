@@ -930,3 +930,104 @@ CI time
    side by side on 8 cores, took 764 s for the channel, 398 s for the
    crossings and 95 s for the drawn pair.
 
+
+Drawing every block
+-------------------
+
+Each block is drawn by a klayout.db script of its own in ``layout/`` with
+the kit's PCells, and checked by a configuration of kind analog of its own
+name in ``signoff/``. The channel and crossing configurations simulate every
+block from its extracted netlist; only the nets between blocks keep their
+estimated loads in ``cells/colbond_rx.sp``, because the channel top is not
+drawn. Areas are signoff's own (``BLOCK.area_um2``).
+
+==========  =========  ==================================================
+Block       Area um2   Matching and floorplan
+==========  =========  ==================================================
+tia_pair    2610       Q1 halves alternating main and dummy, followers
+                       common-centroid, each resistor beside its twin
+post_amp    15961      the INP half mirrors the INN half; the input quad
+                       in A B A B order, each rsil load as crossed halves,
+                       the low-gain pair in its own row under the stage 2
+                       pair, tails and small sinks in side columns
+out_buffer  2897       the OUTN half mirrors the OUTP half about the output
+                       axis, each sink four rows of 17 fingers
+dc_loop     16513      transconductor pair and PMOS mirror common-centroid
+                       (1a 2a 2b 1b) about one axis, the hold switches
+                       mirrored against their twins about gm_out, the
+                       correction devices side by side with IN and DIN
+                       4.3 um apart on the bottom edge
+bias        21404      the PTAT unit pair in the centre of a ring of eight
+                       Nx=2 devices, the core replica in a column on the
+                       edge that faces the TIA pair, in the core's
+                       orientation, the MIM plates over the circuit
+modes       608        three buffers between the rails, the pull-downs
+                       under VSS
+==========  =========  ==================================================
+
+Two schematic changes came with the drawing, each with the same devices in
+sum: the PTAT 8x side of the bias is eight Nx=2 instances in place of four
+Nx=4, for the ring, and the post amplifier's cascode-line divider is 19 and
+31 straight 25 um strips in place of two 475 and 775 um resistors, which
+the kit's model gives about 1% more resistance through their ends.
+
+Sink headroom read from device names
+   The pulse post script found the current sinks by their schematic
+   paths. The extracted buffer names its 136 sink fingers x0 to x135, so
+   the run stopped. The list now names each sink by its drain and source
+   nets (``between DRAIN SOURCE``), which extraction keeps, and reads a
+   finger with drain and source exchanged the same way.
+
+Probes and alters by device name
+   The offset loop's phase-margin deck opens the loop at ``xrg``, the
+   offset deck reads the correction currents of ``xmc1`` and ``xmc2``, the
+   standby deck the pass device of the bias, and the post amplifier's loop
+   deck alters ``xbk1p`` to ``xbk3n``. Magic's netlist keeps no such name
+   but a lone npn13G2's. ``make pex`` now gives each device that alone has
+   its nets, in the layout and in the schematic, its schematic name
+   (``benches/pex_netlist.py``). The stress lists take the post amplifier's
+   input halves by their base nets, because extraction merges the halves.
+
+Finger-by-finger netlists doubled the run time
+   Magic extracts every finger of a multi-finger MOS as a transistor of its
+   own: 136 in the buffer alone, against two in the schematic. A pulse run
+   at tt took 40 s on that netlist against 22 s on the schematic. The
+   extracted netlists that the benches simulate now merge the fingers that
+   share gate, bulk, length and channel nets into one device with their
+   widths, finger counts and junction areas added, which is how the kit's
+   subcircuit takes a multi-finger device; a comment in the kit's model
+   file asks the extractor for such totals. signoff checks that the merged
+   netlist matches the schematic and holds Magic's wiring capacitance. The
+   two forms do not simulate alike: a 340 um sink of 68 fingers gave
+   157 fF at its drain as one device (the schematic's value) and 180 fF as
+   68 devices, and the overshoot at ff_cold with 0.88 nH was 8.55% on the
+   merged netlist and 10.15% finger by finger (buffer, mode pins and TIA
+   pair drawn, ``signoff sim signoff/colbond.toml pulse``). The sign-off
+   uses the merged form; the finger-by-finger figure is kept here as the
+   sensitivity of that row to the device model's per-instance terms.
+
+Output buffer wiring
+   The drawn buffer puts about 48 fF of wiring on each output (28 fF to VSS
+   and 17 fF to VBN, mostly along the sink drains). With it the overshoot at
+   ff_cold with 0.88 nH rose from 8.37% to 8.55%.
+
+TIA pair margin
+   The extracted pair gives 49.6 to 52.7 degrees of TIA loop margin at
+   ss_cold with 0.72 nH, against 55 to 58 degrees on the schematic without
+   wire loads. About 5 degrees were lost to the pair's wiring already in the
+   first drawing (see "TIA margin lost to the TOUT wiring").
+
+Bias drawn
+   With the bias extracted, the VTIA regulator's margin at tt fell from 81
+   to 76 degrees; start-up settles within 0.01 us of the schematic at every
+   corner.
+
+Attempts that were taken out again
+   Two circuit changes for the open mode rows met their rows with every
+   block drawn but cost other rows, so both were taken out; each is
+   recorded as attempt 4 in ``doc/attempts/``. A follower sink switched
+   in with LOWGAIN brought the low-gain overshoot to 9.14% but moved the
+   output offset by up to 17.5 mV 1 us after LOWGAIN rose. Cascodes on post
+   amplifier stages 2 and 3 brought the recovery in hold to 1.42 ns but
+   slowed the transistors' settling after a 1 mA pulse at ff_cold from 0.59
+   to 0.88 ns, beyond what the model follows.

@@ -9,8 +9,9 @@ Closing the corners added the crossing cases X1 to X4, and the plan for the
 drawn TIA pair was reviewed for cases L1 to L5. The first Verilog-A model and
 its bench (commit 1cf2f70) were reviewed by working cases through the model
 alone in ngspice and refitting it from stored block runs, which gave cases
-M1 to M11. A review of commit 70313a6 gave V1 to V3, and the plan for the
-three modes was reviewed for cases D1 to D5. The table keeps each case
+M1 to M11. A review of commit 70313a6 gave V1 to V3, the plan for the
+three modes was reviewed for cases D1 to D5, and the channel with its modes
+(commit db69dcf) was reviewed for cases N1 to N5. The table keeps each case
 that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
@@ -400,4 +401,50 @@ in ``signoff/``; "design bench" means a make target with no row.
        listening window; the datasheet says so.
      - rows lowgain_offset_on and lowgain_offset_off (16 samples at every
        corner).
-
+   * - N1
+     - CI took 216 CPU-minutes with one block drawn. Every drawn block makes
+       each run heavier, and on a 2-core machine the work would come near
+       the 120 minutes that a CI run may take. The pulse and standby decks
+       wrote every node, 135 and 190 MB a run.
+     - high
+     - Decks save only the nodes of their figures (a list generated from the
+       cells); drawn blocks are simulated with the fingers of each MOS
+       merged; the pulse, start-up, offset and operating-point runs are
+       shorter and the transient-only decks use KLU, each kept only where
+       every figure moved by under a tenth of its margin at two corners; a
+       table of CPU time by bench in the design notes.
+     - ``tests/test_stress_nodes.py`` and ``tests/test_pex_netlist.py``;
+       the time of ``.ci/run`` on a clean clone (design notes, "CI time
+       with every block drawn").
+   * - N2
+     - A 200 uA pulse in low gain gives up to 1.93 V of Vce and no row
+       holds it, nor the operating point of the low-gain ac runs.
+     - medium
+     - Rows lowgain_vce_max, lowgain_vce_highz and op_ac_lowgain.
+     - those rows at every corner and wire length.
+   * - N3
+     - Recovery in hold misses at three corners; the self-heating of the
+       post amplifier's switching pairs and the drag of VCAS and VTIA by an
+       overloaded core leave a tail of 3 to 4 mV.
+     - medium
+     - Attempt 4, cascodes on stages 2 and 3, met the row but cost the
+       model's settling and fit rows, so it was taken out; the row stays
+       open with four recorded attempts.
+     - row hold_recovery (listed); ``doc/attempts/hold_recovery_4.rst``.
+   * - N4
+     - The low-gain overshoot is 12.8% at ff_cold with 0.88 nH, because the
+       TIA's gain rises with its signal current.
+     - medium
+     - Attempt 4, a follower sink switched in with LOWGAIN, met the row but
+       cost the offset after a LOWGAIN change and the model's low-gain
+       bandwidth, so it was taken out; the row stays open with four
+       recorded attempts.
+     - row lowgain_overshoot (listed);
+       ``doc/attempts/lowgain_overshoot_4.rst``.
+   * - N5
+     - The records and the datasheet's large-signal paragraph describe the
+       model of commit 23d43ab.
+     - low
+     - Not done here: the records are still to be rerun on the model fitted
+       to the drawn blocks.
+     - listed in ``signoff/pending`` (row records_model).
