@@ -10,9 +10,10 @@ bandwidth of the shunt-feedback TIA. The channel drives a 100 ohm
 differential load.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices
-(npn13G2, HV MOS, rppd, cap_cmim). The TIA core and its dummy, with their
-feedback resistors, are drawn as a matched pair by a klayout.db script, and
-the channel benches simulate that pair from its extracted layout. Every
+(npn13G2, HV MOS, rppd, rsil, cap_cmim), and every block is drawn by a
+klayout.db script of its own with the kit's PCells. The channel benches
+simulate each block from its extracted layout; only the nets between the
+blocks keep estimated loads, because the channel top is not drawn. Every
 figure below comes from ngspice runs of the transistor-level channel, except
 the rows named model, which compare the channel's Verilog-A model with the
 transistors.
@@ -58,14 +59,53 @@ therefore do not apply, and no digital implementation flow is run.
 | modes | cells/modes.sp | pull-downs and HV CMOS buffers of LOWGAIN, HOLD and STANDBY |
 | colbond_rx | cells/colbond_rx.sp | channel top (included by the benches) |
 
-The TIA pair is drawn by `layout/tia_pair.py` with the kit's PCells. The Q1
-halves of the two cores alternate in one row, so IN and DIN have the same
-length, the followers are common-centroid, and each resistor of the main
-core sits beside its twin in the dummy. `make layout` writes
-`build/layout/tia_pair.gds`, which is never committed. The picture below is
-drawn from that GDS by `make layout-plot`.
+## Layout
 
-![The drawn TIA pair](doc/tia_pair_layout.png)
+Each block is one cell drawn by `layout/BLOCK.py` with the kit's PCells and
+plain klayout.db shapes, and each has a configuration of kind analog of its
+own in `signoff/`, which checks its DRC and LVS and holds one row on the
+extracted block. `make layout` writes `build/layout/BLOCK.gds` for the six
+blocks (never committed), and `make layout-plot` draws the pictures in
+`doc/`. `make pex` writes the netlists that the benches simulate: Magic's
+extraction (capacitance only) with the fingers of each MOS merged into one
+device and the schematic's device names kept where a device alone has its
+nets (`benches/pex_netlist.py`).
+
+| Block | Area (um2) | Matching |
+|---|---|---|
+| tia_pair | 2610 | Q1 halves alternating main and dummy, so IN and DIN are equally long; followers common-centroid; each resistor beside its twin |
+| post_amp | 15961 | the two halves mirrored; the input quad A B A B; rsil loads as crossed halves; the low-gain pair under the stage 2 pair it replaces |
+| out_buffer | 2897 | followers and sinks mirrored about the output axis |
+| dc_loop | 16513 | transconductor pair and mirror common-centroid; hold switches mirrored against their twins |
+| bias | 21404 | PTAT 1:8 pair as a ring of eight around the unit pair; the core replica on the edge facing the TIA pair |
+| modes | 608 | none needed |
+
+The areas are signoff's own figures from the layouts of the release runs
+below; the six blocks take 60,000 um2 before the channel top is drawn.
+
+![The drawn post amplifier](doc/post_amp_layout.png)
+
+The other blocks are in `doc/tia_pair_layout.png`, `doc/out_buffer_layout.png`,
+`doc/dc_loop_layout.png`, `doc/bias_layout.png` and `doc/modes_layout.png`.
+
+## Placing the channel in xschem
+
+The channel has an xschem symbol, `xschem/colbond_rx.sym`, with IN and IREF
+on the left, OUTP and OUTN on the right, LOWGAIN, HOLD and STANDBY along the
+bottom, VDD on top and VSS at the bottom. To place it, start xschem with the
+kit's xschemrc and with `XSCHEM_USER_LIBRARY_PATH` set to the `xschem` folder
+of this repository, and insert `colbond_rx.sym`. The instance is netlisted as
+`x1 IN OUTP OUTN IREF LOWGAIN HOLD STANDBY VDD VSS colbond_rx`, and the
+symbol adds an `.include` of `cells/colbond_rx.sp`, so the netlist carries
+the channel's schematic netlist with no further setup (the sign-off benches
+use the extracted blocks instead). The top schematic must load the kit's HV
+MOS, HBT, resistor and capacitor models, and ngspice needs the kit's
+`.spiceinit` beside the netlist, as for the kit's own examples.
+`xschem/colbond_rx_tb.sch` is an example that drives the channel through the
+photodiode and bond wire of `benches/photodiode.sp` and prints the settled
+level of a 50 uA pulse (178 mV at tt). `make xschem-netlist` writes its
+netlist to `build/xschem/`, and `tests/test_xschem.py` netlists it with
+xschem in batch mode and simulates it.
 
 ## Results
 
@@ -265,8 +305,11 @@ Other targets: `make results` rewrites the tables above from a fresh
 sign-off run; `make tia-block CORNER=ss_cold` prints the TIA core's A, R_IN,
 C_IN and core poles; `make post-amp-block CORNER=tt` sweeps the post amplifier
 and buffer; `make wire-plot` redraws the plot above; `make layout` draws the
-TIA pair into `build/layout/tia_pair.gds` (with the kit's KLayout Python in
-`$PYTHON_EXE`), and `make layout-plot` redraws `doc/tia_pair_layout.png`.
+six blocks into `build/layout/` (with the kit's KLayout Python in
+`$PYTHON_EXE`), `make pex` writes their extracted netlists into
+`build/pex/`, and `make layout-plot` redraws the layout pictures in `doc/`;
+`make stress-nodes` rewrites the list of nodes that the pulse and standby
+decks save.
 `make datasheet` redraws the plots of `doc/datasheet.rst` and its table of
 electrical characteristics from the runs that `make signoff` left, and
 `make datasheet-run` makes those runs first.
@@ -282,8 +325,9 @@ dc-range CORNER=tt` runs the offset deck with 0 to 75 uA of DC photocurrent.
 |---|---|
 | cells/ | the SPICE subcircuits |
 | model/ | the Verilog-A model of the channel |
-| layout/ | the script that draws the TIA pair |
-| benches/ | ngspice decks, the photodiode model and the post scripts |
+| layout/ | one script a block that draws it |
+| xschem/ | the channel's xschem symbol and an example testbench |
+| benches/ | ngspice decks, the photodiode model, the post scripts and the netlist helpers of the benches |
 | measure/ | Python measurement code (bandwidth, peaking, overshoot, settling, phase margin, device stress, noise, the model's fits) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests and planted faults |
