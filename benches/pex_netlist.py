@@ -42,7 +42,7 @@ def joined_lines(text):
 def parse_mos(line):
     """(name, drain, gate, source, bulk, model, {param: text}) of an HV MOS line, or None for any other line."""
     words = line.split()
-    if len(words) < 6 or not words[0][0] in "xX" or words[5].lower() not in MOS_MODELS:
+    if len(words) < 6 or words[0][0] not in "xX" or words[5].lower() not in MOS_MODELS:
         return None
     params = {}
     for word in words[6:]:
@@ -55,7 +55,7 @@ def parse_mos(line):
 
 def merge(text):
     """The netlist text with the parallel fingers of each MOS merged into one device."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in joined_lines(text):
         device = parse_mos(line)
         if device is None:
@@ -69,7 +69,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
                            "model": model, "fixed": fixed, "sums": dict.fromkeys(SUMMED, 0.0)}
-            order.append(key)
             out.append(key)
         group = groups[key]
         sums = group["sums"]
@@ -80,7 +79,7 @@ def merge(text):
             near, far = (theirs, ours) if flipped else (ours, theirs)
             sums[ours] += number(params.get(near, "0"))
             sums[theirs] += number(params.get(far, "0"))
-    if not order:
+    if not groups:
         return text if text.endswith("\n") else text + "\n"
     lines = []
     for item in out:
