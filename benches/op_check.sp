@@ -15,13 +15,13 @@ let op_vint = v($vint)
 let op_vdd = v(vdd)
 
 alter @vdd[dc] = 0
-alter @vdd[pwl] = [ 0 0 1e-6 $&op_vdd ]
+alter @vdd[pwl] = [ 0 0 2e-6 $&op_vdd ]
 save outp outn $vint
-tran 4n 3u 0 4n
+tran 4n 4u 0 4n
 let ramp = v(outp) - v(outn)
 let ramp_int = v($vint)
-meas tran ramp_vdiff avg ramp from=2.8u to=3u
-meas tran ramp_vint avg ramp_int from=2.8u to=3u
+meas tran ramp_vdiff avg ramp from=3.8u to=4u
+meas tran ramp_vint avg ramp_int from=3.8u to=4u
 
 let op_vdiff_mv = {$op_plot}.op_vdiff*1e3
 let op_vint_v = {$op_plot}.op_vint
