@@ -409,10 +409,10 @@ in ``signoff/``; "design bench" means a make target with no row.
      - high
      - Decks save only the nodes of their figures (a list generated from the
        cells); drawn blocks are simulated with the fingers of each MOS
-       merged; the pulse, start-up, offset and operating-point runs are
-       shorter and the transient-only decks use KLU, each kept only where
-       every figure moved by under a tenth of its margin at two corners; a
-       table of CPU time by bench in the design notes.
+       merged; the pulse and start-up runs are shorter and the
+       transient-only decks use KLU, each kept only where every figure
+       moved by under a tenth of its margin at two corners; a table of CPU
+       time by bench in the design notes.
      - ``tests/test_stress_nodes.py`` and ``tests/test_pex_netlist.py``;
        the time of ``.ci/run`` on a clean clone (design notes, "CI time
        with every block drawn").
