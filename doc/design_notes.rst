@@ -1031,3 +1031,38 @@ Attempts that were taken out again
    amplifier stages 2 and 3 brought the recovery in hold to 1.42 ns but
    slowed the transistors' settling after a 1 mA pulse at ff_cold from 0.59
    to 0.88 ns, beyond what the model follows.
+
+CI time with every block drawn
+   The review of commit db69dcf measured 216 CPU-minutes for ``.ci/run``
+   with one block drawn. Drawing the other five adds five configurations
+   and makes every channel run heavier, so the decks were trimmed. Each
+   change below was kept only where every figure of its deck moved by less
+   than a tenth of its margin at two corners, on the same circuit:
+
+   - The pulse and standby decks save only the node voltages that their
+     figures read (``benches/stress_nodes.sp``, generated from the cells by
+     ``make stress-nodes`` and checked against them by a test), where they
+     wrote every vector before: the pulse deck's node file went from 135 MB
+     to 5.4 MB a run, with the same figures at tt.
+   - The pulse deck runs 3.7 ns in place of 5 ns, with the 50 uA pulse at
+     0.3 ns and the 5 uA pulse right after the tail window; the step stays
+     at 1 ps. At ff_cold and ss_hot, over the three wire lengths and in
+     both gains, every figure stayed to five digits except the 5 uA level,
+     which moved by 24 uV, so gain_ratio_db moved by at most 0.013 dB
+     against a tenth of its margin of 0.025 dB.
+   - The start-up deck runs 15 us in place of 30 us, with the pulse at
+     14 us; every figure stayed to five digits at ss_hot and ff_cold.
+   - The transient-only decks use ngspice's KLU solver. At ss_cold and
+     ff_cold every figure stayed to five digits but for the hold release
+     (0.4396 to 0.4372 mV), the hold recovery (1.427 to 1.424 ns) and the
+     standby pulse error (0.0001 to 0.0038%). The offset deck gave the same
+     figures to six digits on four samples at ss_hot.
+   - Drawn blocks are simulated with the fingers of each MOS merged (see
+     "Finger-by-finger netlists doubled the run time").
+
+   Two more cuts were tried and dropped. Offset steps of 8 ns in place of
+   4 ns stopped one sample at ss_hot on a timestep too small. A 1 us supply
+   ramp in place of 2 us, for the offset deck and the operating-point
+   check, gave the same figures at ss_hot and ff_cold but stalled in the
+   sign-off run (tt sample 3 of the offset deck, one crossing sample, and
+   the TIA pair's loop runs at tt), so both went back to 2 us.
