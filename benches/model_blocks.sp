@@ -43,7 +43,10 @@ alter iout acmag = 0
 alter itest acmag = 1
 
 * LARGE SIGNAL
-tran 2p 22n
+* Only the settled level of each pulse is read, so 10 ps steps do. Steps
+* of 2 ps gave the fitted limits and the model rows within a tenth of their
+* margins at tt and ff_cold, in 2.6 times the time.
+tran 10p 22n
 let vfb = v(xdut.xch.xtia.m_e2)
 let vout = v(outp) - v(outn)
 wrdata blocks_tran.txt v(in) vfb vout

@@ -1057,8 +1057,15 @@ CI time with every block drawn
      (0.4396 to 0.4372 mV), the hold recovery (1.427 to 1.424 ns) and the
      standby pulse error (0.0001 to 0.0038%). The offset deck gave the same
      figures to six digits on four samples at ss_hot.
+   - The model bench's large-signal block run takes 10 ps steps in place
+     of 2 ps, as its low-gain twin already did, because only the settled
+     level of each pulse is read. At tt and ff_cold with 0.72 nH the model
+     rows moved by at most 0.045% (core limit error) and 0.014 (settling
+     ratio), and that run took 107 s in place of 280 s.
    - Drawn blocks are simulated with the fingers of each MOS merged (see
      "Finger-by-finger netlists doubled the run time").
+   - The planted hold fault is aimed at hold_shift_tt, the typical corner of
+     hold_shift, so that it reruns one hold run rather than five.
 
    Two more cuts were tried and dropped. Offset steps of 8 ns in place of
    4 ns stopped one sample at ss_hot on a timestep too small. A 1 us supply
@@ -1066,3 +1073,10 @@ CI time with every block drawn
    check, gave the same figures at ss_hot and ff_cold but stalled in the
    sign-off run (tt sample 3 of the offset deck, one crossing sample, and
    the TIA pair's loop runs at tt), so both went back to 2 us.
+
+Model pulse train stopped
+   ``make pulse-train`` on the model fitted to the drawn blocks (commit
+   3e6764e) stopped in its post script: the model train's time column does
+   not increase at data row 222046 of 21 us. ``make linearity`` ran on the
+   same fit. The cause was not traced, so the records stay those of the
+   model of commit 23d43ab and are listed as open.
