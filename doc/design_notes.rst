@@ -1080,3 +1080,23 @@ Model pulse train stopped
    not increase at data row 222046 of 21 us. ``make linearity`` ran on the
    same fit. The cause was not traced, so the records stay those of the
    model of commit 23d43ab and are listed as open.
+
+Overshoot at ff_cold with every block drawn
+   With all six blocks extracted the overshoot at ff_cold with 0.88 nH is
+   10.78% (``signoff run --release`` of commit 3e6764e), against 8.37% with
+   the TIA pair alone drawn. It rose to 8.55% with the buffer and mode pins
+   drawn, and most of the rest came with the post amplifier, whose follower
+   outputs carry 9 to 11 fF of wiring. A smaller stage 2 emitter capacitor
+   cut the peaking but not the overshoot (``doc/attempts/overshoot_1.rst``).
+   The row is listed as unmet.
+
+Offset after a LOWGAIN change with the drawn blocks
+   Sample 12 of 16 at ss_hot gives 12.64 mV 1 us after LOWGAIN rises. The
+   offset loop's correction runs out of range there: the integrator keeps
+   falling while the output stays at -12.6 mV. The loop needs about four
+   times the correction in low gain for the offsets behind the gain step,
+   and this draw needs more than the steered pair gives. The extracted
+   netlists hold other instances than the schematics, so their fixed-seed
+   draws differ from those of the earlier runs, which stayed under
+   3.84 mV. The row is listed as unmet; a wider correction range is the
+   next step.
