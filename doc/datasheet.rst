@@ -939,24 +939,32 @@ reason, and no digital implementation flow is run.
 Not met and not built
 ---------------------
 
+The figures below come from ``signoff run --release`` of commit 3e6764e,
+with every block extracted, unless another run is named.
+
+- The overshoot on a 50 uA pulse is 10.78% at ff_cold with 0.88 nH, against
+  the specification's 10%. It was 8.37% with the TIA pair alone drawn, and
+  the drawn post amplifier added most of the rise. This binding row is open,
+  so no release of the drawn channel can be cut yet.
+- 1 us after LOWGAIN rises the output offset reaches 12.64 mV at ss_hot in
+  one of 16 mismatch samples, against 5 mV, because the offset loop's
+  correction runs out of range in low gain for that draw.
 - The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner,
-  where the bandwidth is 7.32 GHz with 0.72 nH and 7.83 GHz with 0.88 nH.
-  The low-gain pair beside stage 2 loads stage 1, and cost about 0.6 GHz
-  there.
-- In low gain the overshoot on a 200 uA pulse is 12.8% at ff_cold with
-  0.88 nH and 10.8% with 0.8 nH, against 10%. The TIA rings more at that
-  level, and the low-gain path cannot filter it without losing its
-  bandwidth at ss_hot. The row stays open after three recorded attempts.
-- With HOLD high, the output is back within 2% of a 50 uA level 0.30 to
-  5.63 ns after a 1 mA return, against 2 ns (missed at ss_cold, ff_cold and
-  ff_hot). The self-heating of the post
-  amplifier and buffer leaves a bump of 4 to 5 mV that decays over about
-  5 ns. The row stays open after three recorded attempts.
-- Only the TIA pair is drawn. The post amplifier, buffer, offset loop, bias
-  and mode buffers are simulated from their schematics with estimated wire
-  loads.
-- The resistor array of the drawn pair has no dummy stripes at its ends, and
-  IN leaves the pair on Metal4 rather than on top metal.
-- The model's recovery from overload is faster than the transistors' (back
+  where the bandwidth is 7.41 GHz with 0.72 nH.
+- In low gain the overshoot on a 200 uA pulse is 13.89% at ff_cold with
+  0.88 nH, against 10%. The TIA rings more at that level, and the low-gain
+  path cannot filter it without losing its bandwidth at ss_hot. The row
+  stays open after four recorded attempts.
+- With HOLD high, the output is back within 2% of a 50 uA level 0.31 to
+  4.93 ns after a 1 mA return, against 2 ns (missed at ff_cold and
+  ff_hot). The self-heating of the post amplifier's switching pairs leaves a
+  tail of about 4 mV. The row stays open after four recorded attempts.
+- The channel top, which joins the six drawn blocks, is not drawn; its nets
+  keep estimated wire loads.
+- The resistor array of the drawn TIA pair has no dummy stripes at its ends,
+  and IN leaves the pair on Metal4 rather than on top metal.
+- The model records (large signal above, and ``doc/records.rst``) are those
+  of the model of commit 23d43ab, fitted with the TIA pair alone drawn. The
+  model's recovery from overload is faster than the transistors' (back
   within 10 mV 269 ns after 1 mA is released, against 371 ns, ``make
   overload`` at commit 98c25a1). The model has no wake-up from standby.
