@@ -117,9 +117,12 @@ BLOCKS := $(basename $(notdir $(wildcard layout/*.py)))
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder and deletes them once loaded, so draws that run side by side (the
+# planted faults rebuild layouts in parallel copies) each get a folder.
 build/layout/%.gds: layout/%.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout module"; exit 1; }
-	$(KLAYOUT_PYTHON) $< $@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Netlists extracted from the layouts, with the parallel fingers of each MOS
 # merged and the schematic's device names, as the channel benches simulate them.

@@ -1100,3 +1100,11 @@ Offset after a LOWGAIN change with the drawn blocks
    draws differ from those of the earlier runs, which stayed under
    3.84 mV. The row is listed as unmet; a wider correction range is the
    next step.
+
+Planted fault lost to a shared temporary folder
+   In the first clean-clone CI run with every block drawn, the planted hold
+   fault's build stopped: the kit's PCell library could not find
+   ``ptap1_code.py``. The library writes each preprocessed module into the
+   temporary folder and deletes it once loaded, and two fault copies were
+   drawing layouts at once. ``make layout`` now gives each draw a temporary
+   folder of its own.
