@@ -1067,6 +1067,45 @@ CI time with every block drawn
    - The planted hold fault is aimed at hold_shift_tt, the typical corner of
      hold_shift, so that it reruns one hold run rather than five.
 
+   CPU time by bench in ``signoff run --release`` of commit 3e6764e, every
+   configuration side by side on 8 cores: each configuration's user and sys
+   time from ``time``, shared out over its benches and checks by their runs'
+   wall time (the runs overlap, so this is an estimate). The tests are not
+   counted.
+
+   ==================  ===========  ====  ======================================
+   Bench or check      CPU-minutes  Runs  Configurations
+   ==================  ===========  ====  ======================================
+   offset              52.0         144   colbond, crossings
+   pulse               42.6         41    colbond, crossings, out_buffer
+   model               38.2         10    colbond
+   ac                  24.8         40    colbond, crossings
+   tia_loop            16.5         40    colbond, crossings, tia_pair
+   startup             15.0         15    colbond, crossings, bias
+   noise               13.7         30    colbond, crossings
+   hold                8.0          5     colbond
+   post_amp_loop       7.9          15    colbond, crossings, post_amp
+   open_pins           6.6          10    colbond, modes
+   dc_loop             5.4          15    colbond, crossings, dc_loop
+   standby             5.3          5     colbond
+   vtia_loop           3.9          10    colbond, crossings
+   faults              3.7                colbond, tia_pair, dc_loop
+   drc                 3.7                six blocks
+   hold_train          2.5          1     colbond
+   dc_loop_step        1.7          10    colbond, crossings
+   lvs and pex         0.2                six blocks
+   all                 251.6              colbond 175.0, crossings 50.7,
+                                          tia_pair 7.2, bias 6.3, post_amp 4.0,
+                                          modes 3.8, dc_loop 2.9, out_buffer 1.5
+   ==================  ===========  ====  ======================================
+
+   The whole of ``.ci/run`` on a clean clone of commit abb93b0 (tests and
+   every configuration) took 33 min 40 s and 233.6 CPU-minutes on 8 cores,
+   against 150. The limit is not met. The same pulse run of one netlist took
+   21 s early in this work and 39 s two hours later on this machine, so the
+   figure also moves with the host. The offset deck's 144 runs, the pulse
+   deck and the model bench are where more time would have to come from.
+
    Two more cuts were tried and dropped. Offset steps of 8 ns in place of
    4 ns stopped one sample at ss_hot on a timestep too small. A 1 us supply
    ramp in place of 2 us, for the offset deck and the operating-point
