@@ -1099,9 +1099,10 @@ CI time with every block drawn
                                           modes 3.8, dc_loop 2.9, out_buffer 1.5
    ==================  ===========  ====  ======================================
 
-   The whole of ``.ci/run`` on a clean clone of commit abb93b0 (tests and
-   every configuration) took 33 min 40 s and 233.6 CPU-minutes on 8 cores,
-   against 150. The limit is not met. The same pulse run of one netlist took
+   The whole of ``.ci/run`` on a clean clone (tests and every
+   configuration, empty HOME) took 33 min 40 s and 233.6 CPU-minutes on
+   8 cores for commit abb93b0, and 26 min 44 s and 187.3 CPU-minutes for
+   commit 022acc5, against 150. The limit is not met. The same pulse run of one netlist took
    21 s early in this work and 39 s two hours later on this machine, so the
    figure also moves with the host. The offset deck's 144 runs, the pulse
    deck and the model bench are where more time would have to come from.
