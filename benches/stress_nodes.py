@@ -70,8 +70,7 @@ def stress_nodes(cells, sinks):
             nodes.update((paths[words[0]][0], paths[words[0]][2]))
         else:
             raise MeasureError(f"the sink entry '{entry}' names no device of the cells")
-    nodes = sorted(node if node not in GROUND else "0" for node in nodes)
-    return [node for node in nodes if node != "0"]
+    return sorted(node for node in nodes if node not in GROUND)
 
 
 def main(out):

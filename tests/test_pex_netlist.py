@@ -20,7 +20,7 @@ def params(words):
 
 def test_fingers_merged_and_named(tmp_path):
     out = tmp_path / "block.spice"
-    pex_netlist.main(CASES / "block_extracted.spice", CASES / "block.sp", "block", out)
+    pex_netlist.main(CASES / "block_magic.spice", CASES / "block.sp", "block", out)
     devices = lines_of(out)
 
     # three fingers, one listed with drain and source exchanged, one continued on a second line
@@ -42,7 +42,7 @@ def test_fingers_merged_and_named(tmp_path):
 
 
 def test_other_orders_give_the_same_merge():
-    text = (CASES / "block_extracted.spice").read_text()
+    text = (CASES / "block_magic.spice").read_text()
     lines = text.splitlines()
     reordered = "\n".join(lines[:2] + [lines[3]] + [lines[2]] + lines[4:]) + "\n"
     first = params(pex_netlist.merge(text).splitlines()[2].split())
