@@ -117,7 +117,7 @@ FOLLOWER_X = -7.55
 FEEDBACK_X = -20.55
 LOAD_RIGHT = -12.0
 PAIR2_X, LOW_X, PAIR3_X = -14.95, -8.3, -13.1
-BASE_RESISTOR_X = -14.25
+BASE_RESISTOR_X, BASE_RESISTOR_L = -14.25, 3.27
 FEEDBACK_RESISTOR_X = -27.0
 SINK_RESISTOR_X = -29.5
 VDD_X = -31.5
@@ -230,14 +230,17 @@ h.track(T3_Y, [T3_RISER, -14.5, -4.0], 0.5, reach=[0.0])
 # In a row of its own right under the stage 2 pair and close to the axis,
 # so that b2l, which sets the low-gain roll-off with cb2l, stays short. The
 # collector rises past the stage 2 pair on the follower's base column, and
-# the degeneration rppd lies across the axis.
+# the degeneration rppd lies across the axis. The base rppd rises from d1 and
+# the probe rsil stands on its top end, joined in Metal1.
 h.npn(2, LOW_X, LOW_Y)
 h.collector(FOLLOWER_X + 1.55, LOW_Y, N2_Y)
 h.base(LOW_X - 0.5, LOW_Y, B2L_Y)
 h.horizontal(B2L_Y, LOW_X - 0.5, BASE_RESISTOR_X + 0.5, 0.3, "Metal3")
-bottom, top_end = h.resistor("rppd", 1, 3.27, BASE_RESISTOR_X, LOW_Y - 2.9)
+bottom, top_end = h.resistor("rppd", 1, BASE_RESISTOR_L, BASE_RESISTOR_X, LOW_Y - 2.9)
 h.end(BASE_RESISTOR_X + 0.5, bottom, D1_Y)
-h.end(BASE_RESISTOR_X + 0.5, top_end, B2L_Y)
+probe_y = top_end + 1.1
+h.box("Metal1", BASE_RESISTOR_X + 0.02, top_end - 0.27, BASE_RESISTOR_X + 0.98, probe_y - 0.07)
+h.end(BASE_RESISTOR_X + 0.5, h.resistor("rsil", 2, 0.5, BASE_RESISTOR_X - 0.5, probe_y)[1], B2L_Y)
 h.via(LOW_X + 0.7, LOW_Y, "Metal2", "Metal4")
 h.track(E2L_Y, [], reach=[COLUMN_TAPS["e2l"], -E2L_X])
 h.via(-E2L_X, E2L_Y, "Metal1", "Metal4")
