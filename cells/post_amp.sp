@@ -59,13 +59,15 @@ xrl2n s2n n2n VSS rppd w=3u l=1.11u
 * Each emitter has a sink of its own and the degeneration lies between them,
 * because 1 mA through a common-tail resistor would leave that sink in triode
 * at ss_cold. The base resistors and the capacitor across the bases roll off
-* the TIA ringing, which grows at 200 uA. Two emitters load d1p and n2p less
-* in high gain than three.
-xrb2lp d1p r2lp VSS rppd w=1u l=3.27u   ; 900 ohm, under the 1 kohm of a low-impedance base
-xrb2ln d1n r2ln VSS rppd w=1u l=3.27u
+* the TIA ringing, which grows at 200 uA. With the follower's output and the
+* high rppd sheet of the slow corners, the base resistor gives the drive of
+* the specification's low-impedance base, under 1 kohm, only if it is well
+* under 900 ohm. Two emitters load d1p and n2p less in high gain than three.
+xrb2lp d1p r2lp VSS rppd w=1u l=2.1u   ; 610 ohm: the drive is 0.72 kohm at ss_hot
+xrb2ln d1n r2ln VSS rppd w=1u l=2.1u
 xbk2lp r2lp b2lp VSS rsil w=2u l=0.5u   ; 6 ohm; the base_drive bench opens these to read the drive
 xbk2ln r2ln b2ln VSS rsil w=2u l=0.5u
-xcb2l b2lp b2ln cap_cmim w=1.15u l=1.15u   ; 2 fF, more costs bandwidth at ss_hot
+xcb2l b2lp b2ln cap_cmim w=1.95u l=1.95u   ; 6 fF, more costs bandwidth at ss_hot
 xq2lp n2n b2lp e2lp VSS npn13G2 Nx=2
 xq2ln n2p b2ln e2ln VSS npn13G2 Nx=2
 xre2l e2lp e2ln VSS rppd w=2u l=2.98u   ; 410 ohm, 12 dB under the main pair

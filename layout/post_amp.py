@@ -117,7 +117,7 @@ FOLLOWER_X = -7.55
 FEEDBACK_X = -20.55
 LOAD_RIGHT = -12.0
 PAIR2_X, LOW_X, PAIR3_X = -14.95, -8.3, -13.1
-BASE_RESISTOR_X, BASE_RESISTOR_L = -14.25, 3.27
+BASE_RESISTOR_X, BASE_RESISTOR_L = -14.25, 2.1
 FEEDBACK_RESISTOR_X = -27.0
 SINK_RESISTOR_X = -29.5
 VDD_X = -31.5
@@ -352,7 +352,7 @@ t.via(-4.0, EMITTER2_Y - 0.4, "Metal1", "Metal5")
 t.via(8.5, PAIR2_Y + 2.8, "Metal3", "TopMetal1")
 t.box("TopMetal1", 2.0, PAIR2_Y + 1.98, 8.5, PAIR2_Y + 3.62)
 
-cmim(1.15, -0.575, B2L_Y - 0.575)                      # cb2l
+cmim(1.95, -0.975, B2L_Y - 0.975)                      # cb2l
 t.horizontal(B2L_Y, -2.0, -0.75)
 t.via(-0.75, B2L_Y, "Metal4", "Metal5")
 t.horizontal(B2L_Y, 2.0, 2.6)
