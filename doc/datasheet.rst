@@ -122,10 +122,19 @@ Operating conditions
      - 100
      - 100
      - ohm
-   * - DC photocurrent (ambient light)
+   * - VDD rise time from 0 V
+     - 10
+     -
+     - us
+   * - DC photocurrent (ambient light; high gain, see Not met for low gain)
      - 0
      - 75
      - uA
+
+IREF rises with VDD and is present while VDD is up, and STANDBY is low while
+VDD rises. A faster supply edge, at power-up or after a dip, VDD without
+IREF, or a power-up in standby fails the Vce limits of post amplifier
+stage 1.
 
 The five corners of the characteristics are typical (tt, 2.5 V, 27 C), slow
 and hot (ss, 2.375 V, 105 C), slow and cold (ss, 2.375 V, -40 C), fast and
@@ -144,8 +153,8 @@ by steering more of its correction current to IN. The table gives the
 settled output offset and the share of the correction range in use, from
 the ``offset`` deck without mismatch (``make dc-range CORNER=...``, the
 transistor channel with the extracted TIA pair, circuits of commit 1cf2f70,
-0.8 nH). The share rises by about 0.93% per uA, so the range ends near
-130 uA.
+0.8 nH). The share rises by about 0.93% per uA, so without mismatch the
+range ends near 130 uA; with mismatch it ends sooner.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +230,8 @@ The following rules apply:
   moves by under 1 mV over 10 us, and by under 1 mV when HOLD falls.
 - After STANDBY falls, the channel is ready within 1 us. Stage 1 of the post
   amplifier waits for the bias to come back before it conducts, which keeps
-  every HBT inside its Vce limits through both transitions.
+  every HBT inside its Vce limits through both transitions of a standby
+  entered from a running channel.
 - In standby the channel draws its 100 uA reference at the IREF pin and
   about 4.5 uA more from VDD.
 
@@ -981,6 +991,9 @@ with every block extracted, unless another run is named.
 - 1 us after LOWGAIN rises the output offset reaches 12.64 mV at ss_hot in
   one of 16 mismatch samples, against 5 mV, because the offset loop's
   correction runs out of range in low gain for that draw.
+- In low gain the settled offset with DC photocurrent within the rated
+  75 uA fails 5 mV in some mismatch samples at the hot corners, because the
+  offset loop's correction runs out of range.
 - The 8 GHz stretch goal for bandwidth is missed at the slow and hot corner,
   where the bandwidth is 7.41 GHz with 0.72 nH.
 - In low gain the overshoot on a 200 uA pulse is 13.89% at ff_cold with

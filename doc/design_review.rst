@@ -11,7 +11,8 @@ its bench (commit 1cf2f70) were reviewed by working cases through the model
 alone in ngspice and refitting it from stored block runs, which gave cases
 M1 to M11. A review of commit 70313a6 gave V1 to V3, the plan for the
 three modes was reviewed for cases D1 to D5, and the channel with its modes
-(commit db69dcf) was reviewed for cases N1 to N5. The table keeps each case
+(commit db69dcf) was reviewed for cases N1 to N5, and runs of the channel
+with every block drawn gave cases E1 and E2. The table keeps each case
 that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
@@ -448,3 +449,16 @@ in ``signoff/``; "design bench" means a make target with no row.
      - Not done here: the records are still to be rerun on the model fitted
        to the drawn blocks.
      - listed in ``signoff/pending`` (row records_model).
+   * - E1
+     - The low-gain pair's bases are driven from 1.03 to 1.06 kohm at the
+       slow corners, but were listed as low-impedance: 1.93 V.
+     - high
+     - 610 ohm base resistors, 6 fF across the bases.
+     - rows lowgain_base_drive and lowgain_base_drive_cross.
+   * - E2
+     - Fast supply edges, VDD without IREF or power-up in standby break Vce
+       limits in post amplifier stage 1; in low gain with mismatch the offset
+       range ends within 75 uA.
+     - medium
+     - Operating conditions and Not met in the datasheet.
+     - no row.
