@@ -739,7 +739,7 @@ Low-gain pair peaked at ff_cold
    The first low-gain pair, with 100 um sinks on each emitter and no input
    filter, gave 1.27 dB of peaking and 20.8% of overshoot on a 200 uA pulse
    at ff_cold. The sinks' drain capacitance made an emitter zero. The sinks
-   were halved, and 900 ohm base resistors with 2 fF across the bases roll off
+   were halved, and base resistors with a capacitor across the bases roll off
    the TIA ringing, which grows at 200 uA.
 
 Expansion at 200 uA in low gain
@@ -749,7 +749,50 @@ Expansion at 200 uA in low gain
 
 Low-gain base resistors above 1 kohm
    With 1.5 kohm base resistors the low-gain pair counted as driven from high
-   impedance and reached 1.83 V against the 1.6 V limit. They are 900 ohm.
+   impedance and reached 1.83 V against the 1.6 V limit. They were cut to
+   900 ohm, sized on the nominal sheet alone, and the stress check then
+   listed the pair by name among the bases driven from below 1 kohm.
+
+Low-gain bases driven from above 1 kohm at the slow corners
+   The 900 ohm base resistors left out the stage 1 follower's output and the
+   higher rppd sheet of the slow corners: with every block extracted the
+   drive of each base was 950 ohm at tt, 1033 ohm at ss_cold and 1055 ohm at
+   ss_hot, and 1051 and 1027 ohm at two crossings. Because the stress check
+   named the pair as low-impedance, only the 2.0 V limit was applied where
+   the 1.6 V limit held, and the pair reached 1.93 V at ss_cold on a 200 uA
+   pulse. The ``base_drive`` deck now opens a 6 ohm probe resistor at each
+   base, feeds the base a copy of its resistor's end, and reads the drive at
+   10 MHz in low gain at every corner (rows lowgain_base_drive and
+   lowgain_base_drive_cross). The fix: 610 ohm base resistors, and 6 fF in
+   place of 2 fF across the bases so that the low-gain roll-off stays where
+   it was. Six capacitors were tried with 610 ohm, by editing both values
+   into the schematic and the extracted netlist (``signoff sim`` of the ac
+   and pulse decks at ss_hot and ff_cold; bandwidths at ss_hot with 0.72 nH,
+   overshoots at ff_cold with 0.88 nH):
+
+   ================  ==========  =================  =========  =========
+   Base resistors,   lowgain_bw  lowgain_overshoot  overshoot  bw
+   across bases      (GHz)       (%)                (%)        (GHz)
+   ================  ==========  =================  =========  =========
+   900 ohm, 2.2 fF   6.52        13.06              10.73      7.40
+   610 ohm, 2.2 fF   7.33        16.06              10.96      7.44
+   610 ohm, 3.4 fF   7.09        15.16              10.87      7.40
+   610 ohm, 4.6 fF   6.83        14.17              10.79      7.37
+   610 ohm, 5.7 fF   6.60        13.22              10.70      7.34
+   610 ohm, 6.3 fF   6.48        12.68              10.66      7.32
+   610 ohm, 7.0 fF   6.35        12.11              10.62      7.30
+   ================  ==========  =================  =========  =========
+
+   At the low-gain bandwidth of 900 ohm and 2.2 fF, the line gives about the
+   same low-gain overshoot (12.9% against 13.1%), so the drawn 6.0 fF keeps
+   the roll-off where it was.
+
+   Drawn and extracted with 610 ohm and 6 fF (``signoff run`` of commit
+   faa4787): the drive is 581 to 719 ohm over the five corners (648 ohm at
+   tt), lowgain_bw 6.527 GHz at ss_hot, lowgain_overshoot 12.88% and
+   overshoot 10.67% at ff_cold with 0.88 nH, and bw 7.32 GHz at ss_hot.
+   The lower drive lets the capacitors hang more on the follower output in
+   high gain, which costs 0.08 GHz of bandwidth at ss_hot.
 
 Low-gain overshoot at ff_cold with 0.8 and 0.88 nH
    In low gain the overshoot on a 200 uA pulse is 10.8% (0.8 nH) and 12.9%
@@ -757,7 +800,7 @@ Low-gain overshoot at ff_cold with 0.8 and 0.88 nH
    at 10 uA and 16.1% at 200 uA there (0.88 nH), and the post amplifier only
    trims it. Three attempts were recorded:
 
-   - as built (2 fF across the low-gain bases): 10.8% and 12.9%;
+   - 900 ohm base resistors with 2 fF across the bases: 10.8% and 12.9%;
    - 4 fF across the bases: 8.1%, but 5.5 GHz of low-gain bandwidth at
      ss_hot, against 6 GHz;
    - narrower low-gain sinks: 10.6%, with the low-gain pair at 1.986 V of
