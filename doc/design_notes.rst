@@ -1145,9 +1145,12 @@ CI time with every block drawn
    The whole of ``.ci/run`` on a clean clone (tests and every
    configuration, empty HOME) took 33 min 40 s and 233.6 CPU-minutes on
    8 cores for commit abb93b0, and 26 min 44 s and 187.3 CPU-minutes for
-   commit 022acc5, against 150. The limit is not met. The same pulse run of one netlist took
+   commit 022acc5, against 150. The same pulse run of one netlist took
    21 s early in this work and 39 s two hours later on this machine, so the
-   figure also moves with the host. The offset deck's 144 runs, the pulse
+   figure also moves with the host. Later the same day, with two small
+   base-drive runs more, it took 10 min 14 s and 71.3 CPU-minutes for
+   commit 8cc6b1a, when a pulse run took about 10 s. The limit is met on a
+   fast host and missed on a slow one, so it stays listed. The offset deck's 144 runs, the pulse
    deck and the model bench are where more time would have to come from.
 
    Two more cuts were tried and dropped. Offset steps of 8 ns in place of
