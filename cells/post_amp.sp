@@ -63,7 +63,7 @@ xrl2n s2n n2n VSS rppd w=3u l=1.11u
 * high rppd sheet of the slow corners, the base resistor gives the drive of
 * the specification's low-impedance base, under 1 kohm, only if it is well
 * under 900 ohm. Two emitters load d1p and n2p less in high gain than three.
-xrb2lp d1p r2lp VSS rppd w=1u l=2.1u   ; 610 ohm: the drive is 0.72 kohm at ss_hot
+xrb2lp d1p r2lp VSS rppd w=1u l=2.1u   ; 610 ohm: the drive is 0.72 kohm at ss_hot, extracted
 xrb2ln d1n r2ln VSS rppd w=1u l=2.1u
 xbk2lp r2lp b2lp VSS rsil w=2u l=0.5u   ; 6 ohm; the base_drive bench opens these to read the drive
 xbk2ln r2ln b2ln VSS rsil w=2u l=0.5u

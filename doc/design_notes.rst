@@ -774,6 +774,7 @@ Low-gain bases driven from above 1 kohm at the slow corners
    Base resistors,   lowgain_bw  lowgain_overshoot  overshoot  bw
    across bases      (GHz)       (%)                (%)        (GHz)
    ================  ==========  =================  =========  =========
+   no probe (*)      6.69        13.89              10.78      7.41
    900 ohm, 2.2 fF   6.52        13.06              10.73      7.40
    610 ohm, 2.2 fF   7.33        16.06              10.96      7.44
    610 ohm, 3.4 fF   7.09        15.16              10.87      7.40
@@ -783,9 +784,17 @@ Low-gain bases driven from above 1 kohm at the slow corners
    610 ohm, 7.0 fF   6.35        12.11              10.62      7.30
    ================  ==========  =================  =========  =========
 
-   At the low-gain bandwidth of 900 ohm and 2.2 fF, the line gives about the
-   same low-gain overshoot (12.9% against 13.1%), so the drawn 6.0 fF keeps
-   the roll-off where it was.
+   (*) 900 ohm and 2.2 fF before the probe resistors were drawn: the
+   clean-clone CI run of commit 022acc5, whose circuits commit df3bc45
+   keeps (an ac run of df3bc45 at ss_hot gave the same 6.69 GHz). The probe
+   resistors and their wiring add about 1 fF to each base node in the
+   extraction, and the low-gain roll-off is that sensitive to it. At the
+   low-gain bandwidth of 900 ohm and 2.2 fF with the probes, 610 ohm gives
+   about the same low-gain overshoot (12.9% against 13.1%), so the drawn
+   6.0 fF keeps the roll-off where it was with the probes; against the
+   circuit before them the low-gain bandwidth is 0.16 GHz lower and the
+   low-gain overshoot 1.0 point lower, which the open low-gain overshoot
+   row is better served by while the bandwidth keeps 9% of margin.
 
    Drawn and extracted with 610 ohm and 6 fF (``signoff run`` of commit
    faa4787): the drive is 581 to 719 ohm over the five corners (648 ohm at
