@@ -803,6 +803,15 @@ Low-gain bases driven from above 1 kohm at the slow corners
    The lower drive lets the capacitors hang more on the follower output in
    high gain, which costs 0.08 GHz of bandwidth at ss_hot.
 
+Probe resistor too close to the base rppd, and a lost figure
+   The first drawing of the probe rsil stood 1.0 um above the base rppd's
+   top contact, which left 0.26 um between their EXTBlock shapes and
+   between the rsil's EXTBlock and the rppd's pSD, against 0.31 um (DRC
+   EXTB.b and EXTB.c); it stands 1.1 um above now. The first
+   ``base_drive`` deck read the plus side's drive into a vector of the first
+   ac plot, which the second ac run left behind, so the deck stopped; the
+   value is now kept in a variable between the runs.
+
 Low-gain overshoot at ff_cold with 0.8 and 0.88 nH
    In low gain the overshoot on a 200 uA pulse is 10.8% (0.8 nH) and 12.9%
    (0.88 nH) at ff_cold, against 10%. The TIA output itself overshoots 9.2%
