@@ -6,7 +6,9 @@
 * The ramp is put on vdd only here, because a transient function on it
 * would also hold the fallback at zero supply. Only the settled state is
 * read, so steps of up to 4 ns do; 1 ns steps gave the same figures to five
-* digits in twice the time.
+* digits in twice the time. The ramp's truncation-error tolerance is 1, not
+* ngspice's 7, so that the steps shrink where the TIA output turns on near
+* 1.7 V of supply, which a 4 ns step can cross with no Newton solution.
 .control
 op
 set op_plot = $curplot
@@ -17,6 +19,7 @@ let op_vdd = v(vdd)
 alter @vdd[dc] = 0
 alter @vdd[pwl] = [ 0 0 2e-6 $&op_vdd ]
 save outp outn $vint
+option trtol=1
 tran 4n 4u 0 4n
 let ramp = v(outp) - v(outn)
 let ramp_int = v($vint)
