@@ -912,12 +912,12 @@ yet, so its nets carry estimated loads.
 Block       Area (um2)  Row judged on the block alone
 ==========  ==========  ==========================================
 tia_pair    2610        tia_pm, op_tia_loop
-post_amp    15961       post_amp_margin
+post_amp    16074       post_amp_margin
 out_buffer  2897        function_tt
 dc_loop     16513       dc_loop_pm
 bias        21404       startup
 modes       608         open_pins_state
-total       59993
+total       60106
 ==========  ==========  ==========================================
 
 .. image:: post_amp_layout.png

@@ -1007,7 +1007,7 @@ Block       Area um2   Matching and floorplan
 ==========  =========  ==================================================
 tia_pair    2610       Q1 halves alternating main and dummy, followers
                        common-centroid, each resistor beside its twin
-post_amp    15961      the INP half mirrors the INN half; the input quad
+post_amp    16074      the INP half mirrors the INN half; the input quad
                        in A B A B order, each rsil load as crossed halves,
                        the low-gain pair in its own row under the stage 2
                        pair, tails and small sinks in side columns
@@ -1217,3 +1217,28 @@ Planted fault lost to a shared temporary folder
    temporary folder and deletes it once loaded, and two fault copies were
    drawing layouts at once. ``make layout`` now gives each draw a temporary
    folder of its own.
+
+Stage 3 tail beyond the reach of a substrate tie
+   The post amplifier's stage 3 tail, xm3, is one row of 69 fingers with
+   95.5 um of N+ active, and its nearest substrate ties were those of the
+   side columns and the stage rows. Parts of the row near both ends lay
+   more than 20 um from any tie, against the kit's latch-up rule LU.b. The
+   kit's deck, which the drc check runs, flags an N+ shape only where no
+   part of it comes within reach of a tie, so the row passed it. A ptap
+   strip the length of the row now lies 2.1 um above its active area,
+   joined to the source bus on Metal1, so every part of the row is within
+   7.1 um of a tie. The cell grew from 15961 to 16074 um2.
+
+Operating-point ramp stopped by 0.2 fF
+   With that strip drawn, the extracted post amplifier has 0.2 fF more
+   between VBN and VSS, and the supply ramp of the operating-point check
+   stopped on a timestep too small at tt with 0.8 nH in the ac, noise and
+   tia_loop decks (at 1.364 us, in ``xq1cn``). There the TIA output turns on
+   as the supply passes 1.7 V, and the stage 1 collectors drop 0.3 V within
+   10 ns, which a 4 ns step crossed with no Newton solution. The ramp now runs
+   with a truncation-error tolerance of 1 in place of ngspice's 7, so the
+   steps shrink at that edge. The seven channel decks that hold the check
+   ran once with each tolerance at all five corners on the drawing with the
+   strip (``signoff sim signoff/colbond.toml``, 85 runs each): with 1 all
+   ran, the 82 that ran with 7 gave the same printed figures, and the runs
+   took 15.4 CPU-minutes against 14.1.

@@ -12,8 +12,9 @@ alone in ngspice and refitting it from stored block runs, which gave cases
 M1 to M11. A review of commit 70313a6 gave V1 to V3, the plan for the
 three modes was reviewed for cases D1 to D5, and the channel with its modes
 (commit db69dcf) was reviewed for cases N1 to N5, and runs of the channel
-with every block drawn gave cases E1 and E2. The table keeps each case
-that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
+with every block drawn gave cases E1 and E2, and the kit's latch-up rule,
+read for every part of the drawn post amplifier's N+ active, case E3. The
+table keeps each case that held, with the fix adopted and the bench or row that covers it. Rows named here are those of the sign-off configurations
 in ``signoff/``; "design bench" means a make target with no row.
 
 .. list-table::
@@ -462,3 +463,10 @@ in ``signoff/``; "design bench" means a make target with no row.
      - medium
      - Operating conditions and Not met in the datasheet.
      - no row.
+   * - E3
+     - Parts of the post amplifier's stage 3 tail, a 95.5 um row of N+
+       active, lay more than 20 um from a substrate tie (LU.b).
+     - medium
+     - A ptap strip the length of the row, 2.1 um above it.
+     - no check: the kit's deck that the drc check runs flags LU.b only on
+       an N+ shape that no tie reaches at all.

@@ -475,6 +475,12 @@ t.vertical(T3_RISER, T3_Y, drain3)
 for side in (-1, 1):
     t.horizontal(VBN_JOG, side * -VBN_LANE, side * 48.31, 0.3, "Metal2")
     t.vertical(side * 48.31, VBN_JOG, XM3_Y - 0.38, 0.3, "Metal2")
+# A substrate tie the length of xm3 above its source bus, joined to the bus on
+# Metal1, so that every part of the row's N+ active lies within 20 um of a tie
+# (LU.b); 0.4 um clear of the row's ThickGateOx
+TIE3_Y = XM3_Y + FINGER + 2.1
+t.place("ptap1", {"w": f"{round(2 * -strips3[0] + 0.3, 2)}u", "l": "0.6u"}, strips3[0] - 0.15, TIE3_Y)
+t.box("Metal1", strips3[0] - 0.08, XM3_Y + FINGER + 1.5, strips3[-2] + 0.08, TIE3_Y + 0.4)
 
 
 # SWITCHES

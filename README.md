@@ -74,14 +74,16 @@ nets (`benches/pex_netlist.py`).
 | Block | Area (um2) | Matching |
 |---|---|---|
 | tia_pair | 2610 | Q1 halves alternating main and dummy, so IN and DIN are equally long; followers common-centroid; each resistor beside its twin |
-| post_amp | 15961 | the two halves mirrored; the input quad A B A B; rsil loads as crossed halves; the low-gain pair under the stage 2 pair it replaces |
+| post_amp | 16074 | the two halves mirrored; the input quad A B A B; rsil loads as crossed halves; the low-gain pair under the stage 2 pair it replaces |
 | out_buffer | 2897 | followers and sinks mirrored about the output axis |
 | dc_loop | 16513 | transconductor pair and mirror common-centroid; hold switches mirrored against their twins |
 | bias | 21404 | PTAT 1:8 pair as a ring of eight around the unit pair; the core replica on the edge facing the TIA pair |
 | modes | 608 | none needed |
 
-The areas are signoff's own figures from the layouts of the release runs
-below; the six blocks take 60,000 um2 before the channel top is drawn.
+The areas are signoff's own figures (`BLOCK.area_um2`): the post
+amplifier's from `signoff run signoff/post_amp.toml` on the drawing with the
+substrate tie along its stage 3 tail, the others from the release run below.
+The six blocks take 60,100 um2 before the channel top is drawn.
 
 ![The drawn post amplifier](doc/post_amp_layout.png)
 
@@ -131,14 +133,17 @@ the extracted block. The tables are written by `doc/results_table.py`
 The tables below come from the sign-off runs of a clean-clone `.ci/run` of
 commit 8cc6b1a (`signoff run`, every configuration side by side), which gave
 SIGNOFF PASS for the six drawn blocks and the crossings and SIGNOFF OPEN for
-the channel. `signoff run --release` was last run on commit 3e6764e, before
-the low-gain base resistors were cut; it gave SIGNOFF PASS for the six
-blocks and the crossings. With every block drawn, one binding row of the
-specification is missed: the overshoot on a 50 uA pulse at ff_cold with
-0.88 nH (10.67% against 10%, 8.37% with the TIA pair alone drawn). The
-planted degeneration slip of the post amplifier cannot be built into the
-drawing, so it catches nothing. Those stand in `signoff/pending` with their
-reasons, beside two rows of the modes that stay open with four recorded
+the channel. The post amplifier has since gained a substrate tie along its
+stage 3 tail, which adds 0.2 fF between VBN and VSS to its extracted
+netlist, and the operating-point check a tighter step tolerance on its
+supply ramp; the tables were not rerun for either. `signoff run --release`
+was last run on commit 3e6764e, before the low-gain base resistors were
+cut; it gave SIGNOFF PASS for the six blocks and the crossings. With every
+block drawn, one binding row of the specification is missed: the overshoot
+on a 50 uA pulse at ff_cold with 0.88 nH (10.67% against 10%, 8.37% with the
+TIA pair alone drawn). The planted degeneration slip of the post amplifier
+cannot be built into the drawing, so it catches nothing. Those stand in
+`signoff/pending` with their reasons, beside two rows of the modes that stay open with four recorded
 attempts each (doc/attempts/): lowgain_overshoot (12.88% at ff_cold with
 0.88 nH, against 10%) and hold_recovery (4.94 ns at ff_cold, against 2 ns).
 The 8 GHz stretch row is missed at ss_hot (7.32 GHz with 0.72 nH); it is
