@@ -468,8 +468,9 @@ for y in GATE_TRACKS.values():
 
 # Stage 1 tail under the quad, stage 3 tail over the top
 XM1_Y, XM3_Y = -17.3, 92.1
+XM3_X, XM3_FINGERS = -47.76, 69
 _, strips1 = sink(-17.4, XM1_Y, 1, 25, -17.95)
-drain3, strips3 = sink(-47.76, XM3_Y, 1, 69, -48.31, down=True)
+drain3, strips3 = sink(XM3_X, XM3_Y, 1, XM3_FINGERS, -48.31, down=True)
 t.via(T3_RISER, drain3, "Metal1", "Metal3")
 t.vertical(T3_RISER, T3_Y, drain3)
 for side in (-1, 1):
@@ -479,7 +480,7 @@ for side in (-1, 1):
 # Metal1, so that every part of the row's N+ active lies within 20 um of a tie
 # (LU.b); 0.4 um clear of the row's ThickGateOx
 TIE3_Y = XM3_Y + FINGER + 2.1
-t.place("ptap1", {"w": f"{round(2 * -strips3[0] + 0.3, 2)}u", "l": "0.6u"}, strips3[0] - 0.15, TIE3_Y)
+t.place("ptap1", {"w": f"{round(width_of(1, XM3_FINGERS), 2)}u", "l": "0.6u"}, XM3_X, TIE3_Y)
 t.box("Metal1", strips3[0] - 0.08, XM3_Y + FINGER + 1.5, strips3[-2] + 0.08, TIE3_Y + 0.4)
 
 

@@ -143,8 +143,8 @@ block drawn, one binding row of the specification is missed: the overshoot
 on a 50 uA pulse at ff_cold with 0.88 nH (10.67% against 10%, 8.37% with the
 TIA pair alone drawn). The planted degeneration slip of the post amplifier
 cannot be built into the drawing, so it catches nothing. Those stand in
-`signoff/pending` with their reasons, beside two rows of the modes that stay open with four recorded
-attempts each (doc/attempts/): lowgain_overshoot (12.88% at ff_cold with
+`signoff/pending` with their reasons, beside two rows of the modes that stay
+open with four recorded attempts each (doc/attempts/): lowgain_overshoot (12.88% at ff_cold with
 0.88 nH, against 10%) and hold_recovery (4.94 ns at ff_cold, against 2 ns).
 The 8 GHz stretch row is missed at ss_hot (7.32 GHz with 0.72 nH); it is
 printed and gates nothing. `signoff/pending` also holds the project's own
